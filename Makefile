@@ -1,0 +1,42 @@
+# ORPSA build, tests and sign-off
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+BUILD      := build
+CELLS      := bootsw_s bootsw_t cdac_c cdac_f cmp_c cmp_f trim_dac fcmp
+NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
+XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlist rtl run test test-scripts check signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@
+
+# Measurement scripts against their records
+test-scripts:
+	tclsh tests/all.tcl
+
+test: test-scripts
+
+# The converter at typical: its codes and the results table
+run: netlist rtl
+	signoff sim signoff/orpsa.toml convert --corner tt | tee $(BUILD)/run.log
+	@grep -h '^conversion' $(BUILD)/signoff/orpsa.sim.convert/spec/convert/*/post.log
+	@cat $(BUILD)/signoff/orpsa.sim.convert/spec/table.md
+
+# Tests, then every sign-off configuration; only SIGNOFF PASS is signed off
+check: test netlist rtl
+	@echo "Not met yet (signoff/pending):"; sed 's/^/  /' signoff/pending
+	@set -o pipefail; status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || status=1; \
+	    tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)
