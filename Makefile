@@ -22,7 +22,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 test-scripts:
 	tclsh tests/all.tcl
 
-test: test-scripts
+test: test-scripts test-rtl
 
 # The converter at typical: its codes and the results table
 run: netlist rtl
@@ -40,3 +40,20 @@ check: test netlist rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# Controller: d_cosim image (top sar_ctrl_cosim) and self-checking testbench
+.PHONY: test-rtl
+
+rtl: $(BUILD)/rtl/sar_ctrl.vvp
+
+$(BUILD)/rtl/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
+
+$(BUILD)/rtl/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/sar_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s ctrl_tb -o $@ $^
+
+test-rtl: $(BUILD)/rtl/ctrl_tb.vvp
+	set -o pipefail; vvp -n $< | tee $(BUILD)/rtl/ctrl_tb.log
+	tail -n 1 $(BUILD)/rtl/ctrl_tb.log | grep -q ' 0 failed$$'

@@ -1,0 +1,46 @@
+* sar_ctrl: SAR controller (rtl/sar_ctrl.sv) in Icarus through d_cosim
+* Needs .param vdd from the deck. tctl = CLK 50 % to output 50 % for 100 ps CLK edges.
+
+.subckt sar_ctrl CLK RST_N TRIM_FORCE TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
++ CBH3 CBH2 CBH1 CBH0 CBL3 CBL2 CBL1 CBL0 FBH3 FBH2 FBH1 FBH0 FBL3 FBL2 FBL1 FBL0 FDEC
++ SAMPLE XFER ENC ENF CAL RSTDAC SELC3 SELC2 SELC1 SELC0 SELF3 SELF2 SELF1 SELF0
++ T4 T3 T2 T1 T0 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID CAL_DONE
++ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDD params: tctl=1.5n
+
+* inputs, order = pins_in[24:0]
+ain [CLK RST_N TRIM_FORCE TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
++ CBH3 CBH2 CBH1 CBH0 CBL3 CBL2 CBL1 CBL0 FBH3 FBH2 FBH1 FBH0 FBL3 FBL2 FBL1 FBL0 FDEC]
++ [d_clk d_rst_n d_force d_tin4 d_tin3 d_tin2 d_tin1 d_tin0
++ d_cbh3 d_cbh2 d_cbh1 d_cbh0 d_cbl3 d_cbl2 d_cbl1 d_cbl0
++ d_fbh3 d_fbh2 d_fbh1 d_fbh0 d_fbl3 d_fbl2 d_fbl1 d_fbl0 d_fdec] ctrl_in
+
+* controller, order = pins_out[28:0]
+actrl [d_clk d_rst_n d_force d_tin4 d_tin3 d_tin2 d_tin1 d_tin0
++ d_cbh3 d_cbh2 d_cbh1 d_cbh0 d_cbl3 d_cbl2 d_cbl1 d_cbl0
++ d_fbh3 d_fbh2 d_fbh1 d_fbh0 d_fbl3 d_fbl2 d_fbl1 d_fbl0 d_fdec]
++ [d_sample d_xfer d_enc d_enf d_cal d_rstdac d_selc3 d_selc2 d_selc1 d_selc0
++ d_self3 d_self2 d_self1 d_self0 d_t4 d_t3 d_t2 d_t1 d_t0
++ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_cal_done] ctrl_rtl
+
+* outputs; TRIM_OUT is a second bridge on the T bits
+aout [d_sample d_xfer d_enc d_enf d_cal d_rstdac d_selc3 d_selc2 d_selc1 d_selc0
++ d_self3 d_self2 d_self1 d_self0 d_t4 d_t3 d_t2 d_t1 d_t0
++ d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid d_cal_done
++ d_t4 d_t3 d_t2 d_t1 d_t0]
++ [SAMPLE XFER ENC ENF CAL RSTDAC SELC3 SELC2 SELC1 SELC0 SELF3 SELF2 SELF1 SELF0
++ T4 T3 T2 T1 T0 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID CAL_DONE
++ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0] ctrl_out
+
+* band of 2 % of vdd, 1 ps past 50 % on a 100 ps edge
+.model ctrl_in adc_bridge in_low={0.49*vdd} in_high={0.51*vdd} rise_delay=1p fall_delay=1p
+
+* cosim delay = tctl - 50 ps (half output edge) - 1 ps (input bridge) - 1 ps (band)
+* ngspice lowercases sim_args, so a project root with capital letters is not found.
+* The Icarus image runs once, so a deck with this block gets one transient a run.
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
++ delay={tctl-52p} queue_size=256
+
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ t_rise=100p t_fall=100p input_load=1f
+
+.ends sar_ctrl
