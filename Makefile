@@ -19,7 +19,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@test -s $@
 
 # Measurement scripts against their records
-test-scripts:
+test-scripts: rtl
 	tclsh tests/all.tcl
 
 test: test-scripts test-rtl
