@@ -43,7 +43,8 @@ proc code::conversions {data vdd} {
     set strobes [raw::crossings $times $valid $level rise]
     set ends [raw::crossings $times $valid $level fall]
     set found {}
-    foreach instant [raw::crossings $times $sample $level fall] {
+    set instants [raw::crossings $times $sample $level fall]
+    foreach instant $instants {
         if {[raw::at $times $done $instant] < $level} {
             continue
         }
@@ -60,7 +61,11 @@ proc code::conversions {data vdd} {
             }
         }
 
+        # the run may stop while its last sample converts
         set strobe [lindex [lmap t $strobes {expr {$t > $instant ? $t : [continue]}}] 0]
+        if {$strobe eq "" && $instant == [lindex $instants end]} {
+            break
+        }
         if {$strobe eq ""} {
             error "the sample at [format %.4g $instant] s has no DVALID after it"
         }

@@ -98,6 +98,10 @@ test code-reversed {the same errors in the other order} -body {
     list [lmap one $conversions {dict get $one error}] [code::worst $conversions]
 } -result {{0 0 1 0 0 0 3 0 0 0} 3}
 
+test code-trailing {a last sample cut off by the end of the run is no conversion} -body {
+    errors_of [file join $cases convert_trailing.raw] 1.8
+} -result {0 0 3 0 0 0 1 0 0 0}
+
 test code-swapped {inputs the other way round show as mirrored codes} -body {
     code::worst [code::conversions [raw::read [file join $cases convert_swapped.raw]] 1.8]
 } -result 249
@@ -123,6 +127,7 @@ foreach {name why} {
     convert_cut {cut off}
     convert_garbled {unreadable header}
     convert_off_centre {not at a code centre}
+    convert_no_strobe {no DVALID after it}
     convert_absent {no raw file}
 } {
     test code-fails-$name "a bad run fails: $name" -body {

@@ -43,7 +43,7 @@ write_file $here/trip_cut.trials [string range $whole 0 end-5]
 # Converter runs as raw files
 
 # Conversions: differential input (volts) and the code the converter gave
-proc run_raw {conversions {period 4.1666667e-9} {vdd 1.8} {layout normal}} {
+proc run_raw {conversions {period 4.1666667e-9} {vdd 1.8} {layout normal} {trailing 0}} {
     set frame [expr {12 * $period}]
     set edge 100e-12
     set names [list time v(sample) v(dvalid) v(cal_done) v(vin_p) v(vin_n)]
@@ -59,15 +59,17 @@ proc run_raw {conversions {period 4.1666667e-9} {vdd 1.8} {layout normal}} {
     set done [list 0 0 [expr {$start - $frame}] 0 [expr {$start - $frame + $edge}] $vdd]
     set input [list 0 0.75]
     set codes [list 0 0]
-    for {set index 0} {$index <= $count} {incr index} {
+    for {set index 0} {$index <= $count + $trailing} {incr index} {
         set t0 [expr {$start + $index * $frame}]
-        if {$index < $count} {
+        if {$index < $count + $trailing} {
             lappend sample $t0 0 [expr {$t0 + $edge}] $vdd [expr {$t0 + 2 * $period}] $vdd [expr {$t0 + 2 * $period + $edge}] 0
+        }
+        if {$index < $count} {
             set volts [lindex $conversions $index 0]
             set before [lindex $input end]
             lappend input [expr {$t0 - 5 * $period}] $before [expr {$t0 - 5 * $period + $edge}] $volts
         }
-        if {$index > 0} {
+        if {$index > 0 && $index <= $count} {
             set code [lindex $conversions [expr {$index - 1}] 1]
             lappend valid $t0 0 [expr {$t0 + $edge}] $vdd [expr {$t0 + $period}] $vdd [expr {$t0 + $period + $edge}] 0
             lappend codes [expr {$t0 - $edge}] [lindex $codes end] $t0 $code
@@ -75,7 +77,7 @@ proc run_raw {conversions {period 4.1666667e-9} {vdd 1.8} {layout normal}} {
             lappend codes [expr {$t0 + $period + 2 * $edge}] $code [expr {$t0 + $period + 3 * $edge}] [expr {$code ^ 0x5a}]
         }
     }
-    set stop [expr {$start + ($count + 1) * $frame + $period}]
+    set stop [expr {$start + ($count + $trailing + 1) * $frame - ($trailing ? 8 * $period : -$period)}]
 
     # every breakpoint, and one point each period between them
     set times [list 0.0 $stop]
@@ -168,6 +170,12 @@ foreach code {3 29 58 95 127 144 171 200 231 252} shift {0 0 -1 0 0 0 3 0 0 0} {
 lassign [run_raw $reversed] names columns
 write_file $here/convert_reversed.raw [raw_text $names $columns binary] 1
 
+# a run that stops while an eleventh sample converts, and one whose DVALID stops after five
+lassign [run_raw $ten 4.1666667e-9 1.8 normal 1] names columns
+write_file $here/convert_trailing.raw [raw_text $names $columns binary] 1
+lassign [run_raw [lrange $ten 0 4] 4.1666667e-9 1.8 normal 5] names columns
+write_file $here/convert_no_strobe.raw [raw_text $names $columns binary] 1
+
 # inputs wired the other way round: every code is mirrored
 lassign [run_raw $ten 4.1666667e-9 1.8 swapped] names columns
 write_file $here/convert_swapped.raw [raw_text $names $columns binary] 1
@@ -195,6 +203,8 @@ write_file $here/expected.txt [join {
     "trip_one_sided.trials, trip_disordered.trials, trip_garbled.trials, trip_wide.trials, trip_cut.trials: must fail"
     "convert_ten.raw, convert_ten_ascii.raw: codes 3 29 58 95 127 144 171 200 231 252, errors 0 0 3 0 0 0 1 0 0 0, worst 3"
     "convert_reversed.raw: errors 0 0 1 0 0 0 3 0 0 0, worst 3"
+    "convert_trailing.raw: as convert_ten.raw, with an eleventh sample cut off by the end of the run"
+    "convert_no_strobe.raw: five conversions, then five samples with no DVALID: must fail"
     "convert_swapped.raw: inputs wired the other way round, worst error 249"
     "convert_ends.raw: codes 0 1 254 255 at 1.62 V and 300 MHz, worst 0"
     "convert_off_centre.raw, convert_cut.raw, convert_garbled.raw: must fail"

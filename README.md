@@ -1,0 +1,87 @@
+# ORPSA
+
+ORPSA is an 8-bit, 20 MS/s two-step SAR ADC hard block for the column readout of a high-frame-rate
+image sensor, on SKY130 with 1.8 V devices. One converter serves a group of column buffers. It takes
+a 1.6 Vpp differential input at 0.8 V common mode, runs from 1.62 to 1.98 V over -20 to 85 C, and
+converts in twelve cycles of the chip's 240 MHz clock.
+
+The converter rests on non-attenuated passive residue transfer (Huang, *High-speed and low-power
+pipelined SAR ADCs with passive residue transfer and dynamic amplifier*, UT Dallas 2017, section 2.2
+and chapter 3). The input is sampled on the coarse array and, through the closed transfer switch, on
+the fine array. A 4-bit coarse search runs with the fine array hanging on its top plate. The transfer
+switch then opens and the fine array keeps the residue at unity gain, with no amplifier and no charge
+sharing. A 5-bit fine search over twice the residue range (one bit of redundancy) absorbs coarse
+decision errors up to 50 mV. Only the fine comparator is trimmed, by an auxiliary input pair driven
+from a resistor-string DAC, and the controller searches its trim code after reset.
+
+## Block diagram
+
+```
+ VINP --[bootsw_s]-- XP ------[bootsw_t]------ YP --+
+ VINN --[bootsw_s]-- XN ------[bootsw_t]------ YN --+
+                     |                              |
+                  cdac_c (both sides,            cdac_f (both sides, halves on 8/4/2,
+                  per-bit set latches)           monotonic unit, hold cap, set latches)
+                     |  ^ OUTC+-                    |  ^ OUTF+-
+                   cmp_c                          fcmp = cmp_f (main + aux/4 pair, CAL short)
+                     |                                   + trim_dac (res_high_po string, LVT tree)
+ CLK --+-------------+----------------------------------+
+       +-- sar_ctrl.sv: SAMPLE XFER ENC ENF CAL RSTDAC SELC[3:0] SELF[3:0] TRIM[4:0]
+                        <- CBH/CBL[3:0] FBH/FBL[3:0] FDEC
+                        -> DOUT[7:0] DVALID CAL_DONE TRIM_OUT[4:0]
+```
+
+Each DAC bit is set directly by the comparator decision through a set-only latch, which the
+controller selects a cycle ahead. A latch can set only while its select is high and CLK is low, after
+the comparator's precharge. Both latches of every bit go to the controller, which reads a bit with
+neither set (an unresolved decision) as half its weight. The output word is
+D = clip(16C + F - 8, 0, 255) from the coarse code C and the fine code F.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | in | 1.6 Vpp differential at 0.8 V common mode, source up to 200 ohm |
+| VREF | in | 1.2 V CDAC reference; the chip must drive it from at most 10 ohm with at least 1 nF at the pin |
+| VTRIM | in | 1.2 V trim-string reference, about 10 uA |
+| VDDA/VSSA, VDDD/VSSD | supply | 1.62-1.98 V, analog blocks and controller |
+| CLK | in | 240 MHz, 100 ps edges |
+| RST_N | in | low resets; the rising edge starts calibration, then conversion |
+| DOUT[7:0], DVALID | out | code and its one-cycle strobe, one frame after the sample |
+| CAL_DONE | out | high once the trim code is set |
+| TRIM_OUT[4:0] | out | trim code in use |
+| TRIM_IN[4:0], TRIM_FORCE | in | forced trim code, used in place of the search while TRIM_FORCE is high |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and checking
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys and
+`signoff`, the sign-off command installed on this machine. `signoff` judges every figure against the
+specification's locked limits; only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed is on the list of open items, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make netlist` | netlists every xschem cell into `build/netlist` |
+| `make rtl` | compiles the controller for ngspice's d_cosim |
+| `make test` | tests of the measurement scripts, the controller's testbench and its d_cosim wrapper |
+| `make run` | the converter at typical: its ten codes and the results table |
+| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` (the CI command) |
+
+One bench at one corner runs as `signoff sim signoff/orpsa.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | one schematic and symbol per block |
+| `spice/` | the hand-written assembly `orpsa_core.spice` and the controller's d_cosim subcircuit |
+| `rtl/` | the SAR controller and its d_cosim wrapper |
+| `benches/` | ngspice benches and their Tcl drivers |
+| `scripts/` | Tcl measurement scripts (raw file reader, code error, trip point) |
+| `tests/` | tcltest tests, the controller's testbench, and records in `tests/cases/` from their generator |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | design review table and design failures |
