@@ -7,7 +7,7 @@ CELLS      := bootsw_s bootsw_t cdac_c cdac_f cmp_c cmp_f trim_dac fcmp
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEM     := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist rtl run test test-scripts check signoff clean
+.PHONY: all netlist rtl run schematics test test-schematics test-scripts check clean
 
 all: netlist rtl
 
@@ -18,11 +18,25 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
 
+# Schematics are written from the cell descriptions in xschem/draw
+DRAWN      := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
+
+schematics:
+	python3 xschem/draw/cmp_cells.py xschem
+	python3 xschem/draw/dac_cells.py xschem
+
+test-schematics:
+	@rm -rf $(BUILD)/schematics && mkdir -p $(BUILD)/schematics
+	python3 xschem/draw/cmp_cells.py $(BUILD)/schematics
+	python3 xschem/draw/dac_cells.py $(BUILD)/schematics
+	@for file in $(DRAWN); do cmp -s $$file $(BUILD)/schematics/$$(basename $$file) || { echo "$$file differs from its description; run make schematics"; exit 1; }; done
+	@echo "schematics: $(words $(DRAWN)) files equal their descriptions"
+
 # Measurement scripts against their records
 test-scripts: rtl
 	tclsh tests/all.tcl
 
-test: test-scripts test-rtl
+test: test-schematics test-scripts test-rtl
 
 # The converter at typical: its codes and the results table
 run: netlist rtl
