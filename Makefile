@@ -13,7 +13,7 @@ all: netlist rtl
 
 netlist: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@
@@ -41,7 +41,7 @@ test: test-schematics test-scripts test-rtl
 # The converter at typical: its codes and the results table
 run: netlist rtl
 	signoff sim signoff/orpsa.toml convert --corner tt | tee $(BUILD)/run.log
-	@grep -h '^conversion' $(BUILD)/signoff/orpsa.sim.convert/spec/convert/*/post.log
+	@grep -h "^conversion\|^code_error" $(BUILD)/signoff/orpsa.sim.convert/spec/convert/tt/post.log
 	@cat $(BUILD)/signoff/orpsa.sim.convert/spec/table.md
 
 # Tests, then every sign-off configuration; only SIGNOFF PASS is signed off
