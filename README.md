@@ -43,7 +43,7 @@ D = clip(16C + F - 8, 0, 255) from the coarse code C and the fine code F.
 |---|---|---|
 | VINP, VINN | in | 1.6 Vpp differential at 0.8 V common mode, source up to 200 ohm |
 | VREF | in | 1.2 V CDAC reference; the chip must drive it from at most 10 ohm with at least 1 nF at the pin |
-| VTRIM | in | 1.2 V trim-string reference, about 10 uA |
+| VTRIM | in | 1.2 V trim-string reference, about 30 uA |
 | VDDA/VSSA, VDDD/VSSD | supply | 1.62-1.98 V, analog blocks and controller |
 | CLK | in | 240 MHz, 100 ps edges |
 | RST_N | in | low resets; the rising edge starts calibration, then conversion |
@@ -54,7 +54,56 @@ D = clip(16C + F - 8, 0, 255) from the coarse code C and the fine code F.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn yet) in the CI command `make check`,
+whose `signoff run signoff/orpsa.toml` ran every bench at tt, ss_cold, ss_hot and ff_hot, with 30
+fixed-seed mismatch samples where a row asks for them. Rows marked "extracted" in the specification
+are judged on the schematic until the core is drawn. The verdict is SIGNOFF OPEN: the rows not met
+yet are on `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Code error, ten DC inputs after calibration, typical | at most 1 LSB | 1 LSB | tt | met |
+| Code error, every corner | at most 1 LSB | 1 LSB | tt, ff_hot (0 at ss_cold, ss_hot) | met |
+| Code error, controller outputs 0.1 ns after their edges | at most 1 LSB | 1 LSB | tt | met (own row) |
+| Conversion at 25 MS/s, slow corners (stretch) | at most 1 LSB | 1 LSB | ss_cold, ss_hot | met |
+| Fine offset after trim, 30 samples | at most 3.1 mV | 1.97 mV | ss_cold | met |
+| Fine offset after trim, 10 mV below the common mode, 30 samples | at most 3.1 mV | 2.08 mV | ss_hot | met (own row) |
+| Fine offset before trim, 30 samples (reported) | none | 16.1 mV | tt | reported |
+| Coarse offset, 30 samples | at most 25 mV | 7.4 mV | tt | met |
+| Trim range, each end | at least 40 mV | 47.9 mV | ff_hot | met |
+| Aux-gate settling error at the first firing | at most 0.2 mV | 0.072 mV | ss_cold | met (own row) |
+| Coarse step against eight fine steps | at most 0.5 % | 0.26 % | ss_cold | met (own row) |
+| Input-referred noise, estimated from .noise | at most 2.0 mV | 0.72 mV | ss_hot | met |
+| Power at 20 MS/s | at most 1.5 mW | analog part 0.34 mW | tt | open: controller share not built |
+| SNDR near Nyquist, model | at least 44 dB | | | open: model not built |
+| Model against transistor codes | at most 1 LSB | | | open: model not built |
+| Controller bench, reset test, flow slack and routing | | | | open: not built |
+
+The analog power splits into 247 uW from VDDA, 57 uW from VREF and 36 uW from VTRIM (power bench,
+tt, trim forced to code 16). The noise estimate is 0.19 mV from the sampling network, 0.04 mV from
+the transfer and 0.70 mV from the fine comparator (8.6 nV/rtHz over a 77 ps integration).
+
+Things to know about these figures:
+- The end codes read one code outward at tt and ff_hot (2 for 3, 253 for 252). The coarse step is a
+  little below 50 mV there, because the fixed switch, comparator and wire capacitance on X does not
+  follow the MIM corner. Whole-unit dummy and hold counts centre the gain over the corners to
+  +0.44 % (ss) and -0.63 % (ff) in the cdac bench; the spread itself needs smaller parasitics.
+- The trim string draws 30 uA from VTRIM, not the 10 uA first planned, so that the aux gates settle
+  within 0.07 mV of their final value at the first firing.
+- The track time constant is about 1.2 ns at the cap-high corners against the planned 0.85 ns. DC
+  inputs do not show it; a near-Nyquist input will.
+
+CPU time of each bench in that run (one ngspice thread a run, 8 cores shared; the whole `make check`
+took 19 minutes):
+
+| Bench | Runs | Mean a run | Plan's cap |
+|---|---|---|---|
+| convert | 7 | 8.9 min | 5 min |
+| fine_trim | 124 | 11 s | 30 s |
+| coarse_cmp | 120 | 3 s | 10 s |
+| cdac | 4 | 54 s | |
+| noise | 1 | 74 s | 1 min |
+| power | 1 | 4.5 min | 3 min |
 
 ## Building and checking
 
