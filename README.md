@@ -93,6 +93,12 @@ Things to know about these figures:
 - The track time constant is about 1.2 ns at the cap-high corners against the planned 0.85 ns. DC
   inputs do not show it; a near-Nyquist input will.
 
+Two supply crossings were run once outside CI with `signoff sim` on the comparator, trim and
+DAC benches (unsampled): ff_hot at 1.62 V and ss_cold at 1.98 V. Every row they hold was met: trim
+range 47.0 and 58.2 mV, aux settling 0.022 and 0.051 mV, step ratio error 0.15 and 0.22 %, coarse
+comparator delay 0.51 and 0.75 ns. The passive-against-transistor crossings and the converter bench
+at the crossings have not been run.
+
 CPU time of each bench in that run (one ngspice thread a run, 8 cores shared; the whole `make check`
 took 19 minutes):
 
