@@ -77,7 +77,8 @@ yet are on `signoff/pending`.
 | Power at 20 MS/s | at most 1.5 mW | analog part 0.34 mW | tt | open: controller share not built |
 | SNDR near Nyquist, model | at least 44 dB | | | open: model not built |
 | Model against transistor codes | at most 1 LSB | | | open: model not built |
-| Controller bench, reset test, flow slack and routing | | | | open: not built |
+| Controller outputs unknown after reset, Icarus | at most 0 | 0 | | met |
+| Controller bench around the model, flow slack and routing | | | | open: not built |
 
 The analog power splits into 247 uW from VDDA, 57 uW from VREF and 36 uW from VTRIM (power bench,
 tt, trim forced to code 16). The noise estimate is 0.19 mV from the sampling network, 0.04 mV from
