@@ -101,16 +101,17 @@ comparator delay 0.51 and 0.75 ns. The passive-against-transistor crossings and 
 at the crossings have not been run.
 
 CPU time of each bench in that run (one ngspice thread a run, 8 cores shared; the whole `make check`
-took 19 minutes):
+took 26 minutes):
 
-| Bench | Runs | Mean a run | Plan's cap |
-|---|---|---|---|
-| convert | 7 | 8.9 min | 5 min |
-| fine_trim | 124 | 11 s | 30 s |
-| coarse_cmp | 120 | 3 s | 10 s |
-| cdac | 4 | 54 s | |
-| noise | 1 | 74 s | 1 min |
-| power | 1 | 4.5 min | 3 min |
+| Bench | Runs | Mean a run | Longest | Plan's cap |
+|---|---|---|---|---|
+| convert | 7 | 12 min | 15 min | 5 min |
+| fine_trim | 124 | 27 s | 44 s | 30 s |
+| coarse_cmp | 120 | 3 s | 5 s | 10 s |
+| cdac | 4 | 75 s | 80 s | |
+| noise | 1 | 79 s | 79 s | 1 min |
+| power | 1 | 4.2 min | 4.2 min | 3 min |
+| logic | 1 | under 1 s | | 1 min |
 
 ## Building and checking
 

@@ -66,7 +66,7 @@ corner, which leaves no time for the merge. DOUT and DVALID now change at edge 1
 
 **Convert bench over its CPU cap.** The first convert deck (20 ps step, reltol 1e-4) had not finished
 900 ns of simulated time in 15 minutes. KLU, reltol 1e-3 and a 500 ps maximum step bring a typical run
-to about 7 minutes on a loaded machine; it is still above the plan's 5 minutes.
+to 9-15 minutes in CI with every core busy, still above the plan's 5 minutes.
 
 **Last sample read as a missing strobe.** The convert run stops while an eleventh frame samples, and
 the code-error script at first failed on that sample. A last sample that the run cuts off is now
