@@ -122,6 +122,16 @@ proc spectrum::analyse {values cycles} {
         enob [expr {($sndr - 1.76) / 6.02}] spur_bin $spur_bin]
 }
 
+# Amplitude (peak, in codes) and phase (radians, of a sine starting at the first code) of the
+# record's tone in bin `cycles`
+proc spectrum::tone {values cycles} {
+    set n [llength $values]
+    lassign [fft $values [lrepeat $n 0.0]] re im
+    set x [lindex $re $cycles]
+    set y [lindex $im $cycles]
+    return [list [expr {2.0 * hypot($x, $y) / $n}] [expr {atan2($x, -$y)}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set usage "usage: tclsh spectrum.tcl CODES_FILE CYCLES \[-skip N\] \[-count N\]"
     set options [dict create -skip 0 -count 0]

@@ -111,4 +111,18 @@ test spectrum-cli-short {fewer codes than counted fail} -setup {
     removeFile codes_short.txt
 } -returnCodes error -match glob -result {*48 codes after the skipped ones, not 64*}
 
+test spectrum-tone {amplitude and phase of the tone, both signs of phase} -body {
+    set pi [expr {acos(-1.0)}]
+    set found {}
+    foreach {amplitude phase} {100.0 0.3 50.0 -1.2} {
+        set values {}
+        for {set i 0} {$i < 64} {incr i} {
+            lappend values [expr {127.5 + $amplitude * sin(2.0 * $pi * 31 * $i / 64.0 + $phase)}]
+        }
+        lassign [spectrum::tone $values 31] a p
+        lappend found [near $a $amplitude 1e-9] [near $p $phase 1e-9]
+    }
+    set found
+} -result {1 1 1 1}
+
 cleanupTests
