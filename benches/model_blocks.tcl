@@ -83,14 +83,18 @@ proc model_blocks::pwl {start steps edge} {
 
 # ---- switches and arrays ----------------------------------------------------------------
 
-# One run of S1, S2, both arrays and both comparators (idle, as loads), fed through 200 ohm.
+# One run of S1, S2, both arrays and both comparators as loads, fed through 200 ohm. The fine
+# comparator fires through each fine phase as in a conversion: its input pair, firing, takes the
+# fine steps about 1 % below their value with it idle. The coarse comparator stays idle.
 # Before the frames, X and Y track a staircase across the input range with S2 closed: the
 # settling area of each 0.2 V step per side gives the track time constant at that level
 # (integral of (v_in - x) over the step, the first moment of the step response), and the
-# source's charge the capacitance on X and Y. Then two conversion frames at +0.75 V and -0.70 V,
-# with the decisions driven from sources: coarse H H H H then L L L L (residues 0 and +50 mV),
-# fine H L H L then L H L H. X tracks the second input alone, with S2 open, from edge 9 of the
-# first frame, and that step's charge gives X without Y.
+# source's charge the capacitance on X and Y. Then two conversion frames at +0.735 V and
+# -0.735 V. The coarse decisions come from sources, H H H H then L L L L, which leave residues
+# near -15 and +15 mV. The fine comparator sets the fine bits itself, as in the converter, and
+# from those residues it takes every bit one way in one frame and the other way in the other;
+# each step's direction is read from the bit's latches. X tracks the second input alone, with S2
+# open, from edge 9 of the first frame, and that step's charge gives X without Y.
 proc model_blocks::arrays_body {} {
     set vdd [need SIGNOFF_VDD]
     set vcm [need SIGNOFF_VCM]
@@ -128,14 +132,15 @@ proc model_blocks::arrays_body {} {
     }
     # frame A input after the staircase; frame B input in frame A's fine phase, tracked by X alone
     set t_end [expr {2 * $period + 4 * $window}]
-    lappend stair_p $t_end [expr {$vcm + 0.375}]
-    lappend stair_n $t_end [expr {$vcm - 0.375}]
+    set level 0.735
+    lappend stair_p $t_end [expr {$vcm + $level / 2}]
+    lappend stair_n $t_end [expr {$vcm - $level / 2}]
     set t_alone [expr {$frame_a + 9 * $period}]
-    lappend stair_p $t_alone [expr {$vcm - 0.35}]
-    lappend stair_n $t_alone [expr {$vcm + 0.35}]
+    lappend stair_p $t_alone [expr {$vcm - $level / 2}]
+    lappend stair_n $t_alone [expr {$vcm + $level / 2}]
     lappend measures \
         "meas tran charge_p integ i(vinp_src) from=[num $t_alone] to=[num [expr {$frame_a + 12 * $period}]]" \
-        "let cap_x = 1e15 * charge_p / 0.725" "echo \"param cap_x_ff \$&cap_x\""
+        "let cap_x = 1e15 * charge_p / $level" "echo \"param cap_x_ff \$&cap_x\""
 
     # controller outputs: S1 and S2 close after the operating point; the arrays stay in their
     # sampling state until frame A
@@ -164,8 +169,19 @@ proc model_blocks::arrays_body {} {
         }
     }
     set width [expr {0.5 * $period - 0.1e-9 - $tcmp - $edge}]
+
+    # CLK high in the first half of cycles 7 to 12 of each frame, the fine comparator enabled
+    # from edge 7 to edge 12 at the controller's delay
+    set clock {}
+    set enable_f {}
+    foreach base [list $frame_a $frame_b] {
+        for {set k 7} {$k <= 12} {incr k} {
+            lappend clock [expr {$base + $k * $period}] $on [expr {$base + ($k + 0.5) * $period}] 0
+        }
+        lappend enable_f [expr {$base + 7 * $period + $tctl}] $on [expr {$base + 12 * $period + $tctl}] 0
+    }
     # firing cycles (k + 0.5) of each frame, by decision source
-    set plan {dpc {2 3 4 5} dnc {14 15 16 17} dpf {7 9 20 22} dnf {8 10 19 21}}
+    set plan {dpc {2 3 4 5} dnc {14 15 16 17}}
     foreach {name cycles} $plan {
         set edges {}
         foreach k $cycles {
@@ -203,14 +219,19 @@ proc model_blocks::arrays_body {} {
             "echo \"param coarse_step_mv_h$bit \$&step_a\"" \
             "echo \"param coarse_step_mv_l$bit \$&step_b\""
     }
-    # fine bits 3 and 1 decide high in frame A and low in frame B, bits 2 and 0 the other way
-    foreach {bit k} {3 7 2 8 1 9 0 10} {
-        set odd [expr {$bit % 2}]
-        set sign_a [expr {$odd ? 1 : -1}]
-        lappend measures "let step_a = 1e3 * $sign_a * (ya_$k - ya_[expr {$k + 1}])" \
-            "let step_b = -1e3 * $sign_a * (yb_$k - yb_[expr {$k + 1}])" \
-            "echo \"param fine_step_mv_[expr {$odd ? "h" : "l"}]$bit \$&step_a\"" \
-            "echo \"param fine_step_mv_[expr {$odd ? "l" : "h"}]$bit \$&step_b\""
+    # fine: Y before each firing and the latch states at the end of each frame, for the bench's
+    # Tcl to take each step's size and direction
+    foreach {tag base} [list a $frame_a b $frame_b] {
+        foreach k {7 8 9 10 11} {
+            lappend measures "let shown = 1e3 * y${tag}_$k" "echo \"param fine_y_mv_${tag}_$k \$&shown\""
+        }
+        set t_end [num [expr {$base + 11.9 * $period}]]
+        foreach bit {3 2 1 0} {
+            lappend measures "meas tran high find v(bhf$bit) at=$t_end" \
+                "meas tran low find v(blf$bit) at=$t_end" \
+                "let state = (high gt [expr {$vdd / 2}]) - (low gt [expr {$vdd / 2}])" \
+                "echo \"param fine_set_${tag}_$bit \$&state\""
+        }
     }
     lappend measures "let x_a = 1e3 * xa_6" "let x_b = 1e3 * xb_6" \
         "let y_a = 1e3 * ya_7" "let y_b = 1e3 * yb_7" \
@@ -218,7 +239,7 @@ proc model_blocks::arrays_body {} {
         "echo \"param transfer_y_mv_a \$&y_a\"" "echo \"param transfer_y_mv_b \$&y_b\""
 
     set persistent {area_p area_n charge_p charge_n tau_p tau_n cap_p cap_n cap_x pedestal
-        step_a step_b x_a x_b y_a y_b}
+        step_a step_b x_a x_b y_a y_b shown high low state}
     foreach tag {a b} {
         foreach k {2 3 4 5 6} { lappend persistent x${tag}_$k }
         foreach k {7 8 9 10 11} { lappend persistent y${tag}_$k }
@@ -234,9 +255,10 @@ proc model_blocks::arrays_body {} {
         "vinp_src inp_src 0 [pwl [expr {$vcm - 0.4}] $stair_p $edge]" \
         "vinn_src inn_src 0 [pwl [expr {$vcm + 0.4}] $stair_n $edge]" \
         "rinp inp_src vinp 200" "rinn inn_src vinn 200" \
-        "* controller outputs. CLK stays low: a latch then sets on its select and decision alone," \
-        "* and the idle comparators need no clock, which saves the run a step cut at every edge" \
-        "vclk clk 0 0" \
+        "* controller outputs. CLK runs only through the fine phases, and is low elsewhere: a latch" \
+        "* then sets on its select and decision alone, and the run saves a step cut at each edge" \
+        "vclk clk 0 [pwl 0 $clock $edge]" \
+        "venf enf 0 [pwl 0 $enable_f $edge]" \
         "vsmp sample 0 [pwl 0 $sample $edge]" \
         "vxfr xfer 0 [pwl 0 $xfer $edge]" \
         "vrstc rstc 0 [pwl $on $reset_c $edge]" \
@@ -244,20 +266,21 @@ proc model_blocks::arrays_body {} {
         "ven en 0 0" "vcal cal 0 0" \
         "vt4 t4 0 {vdd}" "vt3 t3 0 0" "vt2 t2 0 0" "vt1 t1 0 0" "vt0 t0 0 0" \
         {*}$sources \
-        "* the blocks as the assembly connects them; both comparators idle" \
+        "* the blocks as the assembly connects them" \
         "xs1p vinp xp sample vdda 0 bootsw_s" "xs1n vinn xn sample vdda 0 bootsw_s" \
         "xs2p xp yp xfer vdda 0 bootsw_t" "xs2n xn yn xfer vdda 0 bootsw_t" \
         "xcdc xp xn dpc dnc clk selc3 selc2 selc1 selc0 rstc bhc3 bhc2 bhc1 bhc0 blc3 blc2 blc1 blc0 vref vdda 0 cdac_c" \
-        "xcdf yp yn dpf dnf clk self3 self2 self1 self0 rstf bhf3 bhf2 bhf1 bhf0 blf3 blf2 blf1 blf0 vref vdda 0 cdac_f" \
+        "xcdf yp yn outfp outfn clk self3 self2 self1 self0 rstf bhf3 bhf2 bhf1 bhf0 blf3 blf2 blf1 blf0 vref vdda 0 cdac_f" \
         "xkc xp xn clk en outcp outcn cdec vdda 0 cmp_c" \
-        "xkf yp yn clk en cal t4 t3 t2 t1 t0 outfp outfn fdec vtrim vdda 0 fcmp" \
-        "coutcp outcp 0 100f" "coutcn outcn 0 100f" "coutfp outfp 0 100f" "coutfn outfn 0 100f" \
+        "xkf yp yn clk enf cal t4 t3 t2 t1 t0 outfp outfn fdec vtrim vdda 0 fcmp" \
+        "coutcp outcp 0 100f" "coutcn outcn 0 100f" "cw_outfp outfp 0 6f" "cw_outfn outfn 0 6f" \
         "ccdec cdec 0 10f" "cfdec fdec 0 10f" \
         "* estimated wire loads, as in the assembly" \
         "cw_xp xp 0 15f" "cw_xn xn 0 15f" "cw_yp yp 0 4f" "cw_yn yn 0 4f" \
         ".control" \
         {*}[lmap name $persistent {format "let %s = 0" $name}] \
         "save v(xp) v(xn) v(yp) v(yn) v(inp_src) v(inn_src) i(vinp_src) i(vinn_src)" \
+        "save v(bhf3) v(bhf2) v(bhf1) v(bhf0) v(blf3) v(blf2) v(blf1) v(blf0)" \
         "tran 50p [num $stop] 0 200p" \
         "let lag_p = v(inp_src) - v(xp)" "let lag_n = v(xn) - v(inn_src)" \
         "let xd = v(xp) - v(xn)" "let yd = v(yp) - v(yn)" \
@@ -436,15 +459,55 @@ proc model_blocks::run {root} {
         fclk [need SIGNOFF_FCLK] vcm [need SIGNOFF_VCM]]
     dict for {key value} $found {
         switch -glob -- $key {
-            fine_trip_*_mv { }
+            fine_trip_*_mv - fine_y_mv_* - fine_set_* { }
             default { dict set params $key $value }
         }
+    }
+    dict for {key value} [fine_steps $found] {
+        dict set params $key $value
     }
     foreach code {0 31} {
         dict set params fine_trim_mv_$code [num [expr {[dict get $found fine_trip_${code}_mv]
                                                         - [dict get $found fine_offset_mv]}]]
     }
     return $params
+}
+
+# Fine bit weights from the arrays run: bit k steps Y between the firings k cycles apart, down
+# when its BH latch set and up when BL did. A direction that neither frame took gets the other
+# direction's size.
+proc model_blocks::fine_steps {found} {
+    set steps [dict create]
+    foreach {bit cycle} {3 7 2 8 1 9 0 10} {
+        set sizes [dict create h {} l {}]
+        foreach tag {a b} {
+            set step [expr {[dict get $found fine_y_mv_${tag}_$cycle]
+                            - [dict get $found fine_y_mv_${tag}_[expr {$cycle + 1}]]}]
+            switch -- [expr {round([dict get $found fine_set_${tag}_$bit])}] {
+                1 { dict lappend sizes h $step }
+                -1 { dict lappend sizes l [expr {-$step}] }
+            }
+        }
+        foreach direction {h l} {
+            foreach size [dict get $sizes $direction] {
+                if {$size <= 0} {
+                    error "fine bit $bit moved Y the wrong way for its latch ([num $size] mV)"
+                }
+            }
+        }
+        if {[dict get $sizes h] eq "" && [dict get $sizes l] eq ""} {
+            error "fine bit $bit set no latch in either frame"
+        }
+        foreach {direction other} {h l l h} {
+            set sizes_here [dict get $sizes $direction]
+            if {$sizes_here eq ""} {
+                set sizes_here [dict get $sizes $other]
+            }
+            dict set steps fine_step_mv_$direction$bit \
+                [num [expr {[tcl::mathop::+ {*}$sizes_here] / [llength $sizes_here]}]]
+        }
+    }
+    return $steps
 }
 
 proc model_blocks::write_params {params path} {

@@ -153,5 +153,5 @@ bring the covering run and stands as a row of ``signoff/pending``.
        minutes.
      - Erodes the CI aim
      - Two benches, model and agreement, so a fault aimed at the SNDR reruns the short one.
-     - CI's per-bench times in the README; the model bench took 3.2 to 4.4 CPU-minutes a corner
+     - CI's per-bench times in the README; the model bench took 3.3 to 3.7 CPU-minutes a corner
        and the agreement bench 19 at tt (``signoff sim``, outside the CI run).

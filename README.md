@@ -94,7 +94,7 @@ trim search keeping the wrong decision, mid-tap wired to tap 15) are caught.
 | Track error after a 1.6 V step, 300 MHz | at most 1.56 mV | 1.29 mV | ss_hot | extracted fcmp | met (own row) |
 | Input-referred noise, estimated from .noise | at most 2.0 mV | 0.59 mV | ss_hot | extracted fcmp | met |
 | Power at 20 MS/s | at most 1.5 mW | analog part 0.42 mW | tt | extracted fcmp | open: controller share not built |
-| SNDR near Nyquist, model (stretch 47 dB) | at least 44 dB | 48.39 dB | ss_hot | model | met (own runs, not the CI run) |
+| SNDR near Nyquist, model (stretch 47 dB) | at least 44 dB | 48.40 dB | ss_hot | model | met (own runs, not the CI run) |
 | Model against transistor codes | at most 1 LSB | 0 LSB | tt | model, extracted fcmp | met at tt (own run, not the CI run) |
 | Controller outputs unknown after reset, Icarus | at most 0 | 0 | | RTL | met |
 | Controller bench around the model, flow slack and routing | | | | | open: not built |
@@ -130,7 +130,7 @@ the current netlists. Nothing is typed in but the specification's full scale.
 |---|---|---|---|
 | `orpsa_sampler` | bootsw_s, X | each side tracks its input, dx/dt = (v - x)/(R(v) C), with R(v) a quadratic through four levels and C the capacitance on X and Y (X alone while S2 is open); X shares charge with the residue on Y when S2 closes; S1 adds its pedestal a + b (v - vcm) and kT/C of X and Y at the sampling instant (Huang, section 2.2.2, eq. 2-1) | arrays run: settling area and source charge of 0.2 V steps at four levels a side, charge of X alone, X against the source at +0.75 V and -0.70 V |
 | `orpsa_transfer` | bootsw_t, Y | y = g (x + dac_x) + y0 when S2 opens, plus kT C_X/((C_X + C_Y) C_Y) a side (eq. 2-3), so the residue carries kT/C_Y in all; CAL shorts Y | arrays run: X just before S2 opens and Y at the first fine firing, residues 0 and +50 mV |
-| `orpsa_cdac` | cdac_c, cdac_f | set-only bit latches (select high, CLK low, the other latch clear); a bit moves the top plates by its measured weight, a bit with neither or both latches set stays in its sampling state | arrays run: every bit's step, both directions where the run takes them |
+| `orpsa_cdac` | cdac_c, cdac_f | set-only bit latches (select high, CLK low, the other latch clear); a bit moves the top plates by its measured weight, a bit with neither or both latches set stays in its sampling state | arrays run: every bit's step in both directions, the coarse bits set from sources, the fine bits by the fine comparator firing as in a conversion |
 | `orpsa_comparator` | cmp_c, fcmp | decides on v - v_trip + n; regeneration takes t_1mV + tau_r ln(1 mV/abs(v)), and a decision that needs longer than the half period sets no latch and leaves DEC unknown (read as 0); fcmp's trip point moves with the trim code through its code 0, 16 and 31 trip points, and CAL raises it by half a step | fine and coarse runs: trip points by bisection, decision time 1 mV and 30 uV above the trip point; noise run: density at the integration nodes over the integration time, as the noise bench estimates it |
 
 The benches drive `module orpsa_model` (ports `vinp`, `vinn` as reals, `clk`, `rst_n`,
@@ -156,18 +156,26 @@ run of the results above:
 
 | Corner | SNDR | SFDR | ENOB | Trim code | CPU |
 |---|---|---|---|---|---|
-| tt | 48.96 dB | 65.1 dB | 7.84 | 16 | 4.4 min |
-| ss_cold | 48.68 dB | 61.3 dB | 7.79 | 16 | 3.4 min |
-| ss_hot | 48.39 dB | 62.5 dB | 7.75 | 16 | 3.2 min |
-| ff_hot | 48.76 dB | 66.3 dB | 7.81 | 16 | 3.2 min |
+| tt | 49.14 dB | 66.4 dB | 7.87 | 16 | 3.7 min |
+| ss_cold | 48.78 dB | 62.2 dB | 7.81 | 16 | 3.5 min |
+| ss_hot | 48.40 dB | 61.9 dB | 7.75 | 16 | 3.3 min |
+| ff_hot | 48.65 dB | 67.8 dB | 7.79 | 16 | 3.6 min |
 
-The tt run came before the arrays run held its clock low, which took that run from 200 s to
-130 s on a loaded machine; its parameters agree with the later run to within 0.01 mV. The
-agreement bench ran at tt only (one convert run and the model, 19 CPU-minutes): the model and the
-transistors read the same ten codes. The model's DC codes from each corner's parameters read
-4 and 230, 251 for 3 and 231, 252 at ss_hot, and 2, 28 and 253 for 3, 29 and 252 at ff_hot, the
-direction and most of the size of the transistors' end-code moves in the CI run above, so the
-other corners are expected within 1 LSB but were not run here.
+The CPU times are from a machine loaded with other simulations on every core; the arrays run
+takes about two thirds of them. The agreement bench ran at tt only, twice (one convert run and
+the model, 19 CPU-minutes), both times before the arrays run fired the fine comparator: the model
+and the transistors read the same ten codes, and the final tt parameters give the same ten codes
+again. The model's DC codes from each corner's final parameters (noise off, in Icarus alone) read
+4, 30, 251 for 3, 29, 252 at ss_cold, 4, 230, 251 for 3, 231, 252 at ss_hot, and 2, 28, 253 for
+3, 29, 252 at ff_hot. Against the transistor codes of the CI run above that is at most one code
+apart at each corner, so the other corners are expected to meet the row, but their own transistor
+runs were not made here.
+
+`make sndr-transistors` ran once. The assembly, with the extracted fcmp, converted 64 samples of a
+9.69 MHz sine at ss_cold and ss_hot (about 80 CPU-minutes each) and read 48.35 and 48.92 dB of
+SNDR. It samples 1.81 ns after the model, whose controller has no output delay; with its sine
+moved that much ahead, the model with noise off reads 48.79 and 48.71 dB, and 47 and 52 of the
+64 codes are the same as the transistors', the rest one apart (`doc/sndr_transistors.md`).
 
 `make budget` runs the sine at tt with one error source at a time:
 
@@ -177,17 +185,17 @@ other corners are expected within 1 LSB but were not run here.
 | Sampling and transfer kT/C | 49.53 dB | 0.0002 LSB² |
 | Comparator noise | 49.15 dB | 0.0075 LSB² |
 | Residual offset after trim | 49.53 dB | 0.0002 LSB² |
-| Transfer error (S1 pedestal, S2 gain and offset) | 49.43 dB | 0.0020 LSB² |
-| DAC weights | 49.14 dB | 0.0076 LSB² |
+| Transfer error (S1 pedestal, S2 gain and offset) | 49.41 dB | 0.0025 LSB² |
+| DAC weights | 49.20 dB | 0.0066 LSB² |
 | Track settling and charge sharing | 49.52 dB | 0.0003 LSB² |
-| All | 48.96 dB | 0.0115 LSB² |
+| All | 49.14 dB | 0.0078 LSB² |
 
-The fine steps of bits 2 to 0 come out about 1 % large against the coarse ones at tt (6.31 mV
-against 49.94/8), which with the fine comparator's 0.57 mV of noise takes most of the 0.6 dB. The
-arrays run holds both comparators idle; the cdac bench, which fires them as in a conversion, reads
-those steps about 1 % smaller (6.245 mV for bit 0, ratio error 0.17 %) and the MSB step the same
-(50.51 mV), so the model's DAC share is likely pessimistic by about that much. An offset shows in
-the budget only through clipping, since the spectrum leaves out DC.
+The fine comparator's 0.57 mV of noise and the DAC weights take most of the 0.4 dB. The coarse
+MSB step is 398.7 mV at tt against eight fine MSB steps of 50.13 mV, so the code steps at the
+coarse MSB transition by 1.3 mV (0.2 LSB) less than the others. An offset shows in the budget only
+through clipping, since the spectrum leaves out DC. The error powers of the sources do not add up
+to that of all of them together, because the gain errors of the pedestal, the coarse steps and the
+transfer partly cancel.
 
 ## Layout
 
@@ -228,7 +236,7 @@ system time of `bash .ci/run` and everything it started), over the aim of 30 min
 The rest is the tests, netlists, layout, fcmp's DRC, LVS and extraction and the planted faults.
 
 The model and agreement benches were not in that run. Measured alone with `signoff sim` on a
-loaded machine, the model bench takes 3.2 to 4.4 CPU-minutes a corner and the agreement bench 19
+loaded machine, the model bench takes 3.3 to 3.7 CPU-minutes a corner and the agreement bench 19
 at tt (its own convert run and the model's block runs, side by side), which adds about 90
 CPU-minutes to a full CI run.
 
@@ -251,7 +259,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the list of open ite
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` (the CI command) |
 | `make crossings` | the crossing corners, once, outside CI; writes `doc/crossings.md` |
 | `make budget` | the model's error budget at typical: the sine with one error source at a time |
-| `make sndr-transistors` | the assembly on a 64-conversion sine beside the model at ss_cold and ss_hot, once, outside CI (about an hour a corner); writes `doc/sndr_transistors.md` |
+| `make sndr-transistors` | the assembly on a 64-conversion sine beside the model at ss_cold and ss_hot, once, outside CI (about 80 CPU-minutes a corner); writes `doc/sndr_transistors.md` |
 
 One bench at one corner runs as `signoff sim signoff/orpsa.toml BENCH --corner tt`.
 

@@ -238,3 +238,13 @@ step with S2 open, 50 ps step limit) took 254 s at tt. Four 0.2 V steps, a 200 p
 alone taken from the frame's own track of the second input bring it to about 2.5 minutes on a
 loaded machine. reltol 1e-3 would halve it again, but moved the sampled pedestal and the residue
 at S2's opening by up to 0.8 mV, about the size of the transfer error being measured.
+
+**Fine steps 1 % large with the fine comparator idle.** With both comparators held idle, the
+arrays run read the fine steps 1.1 % above the cdac bench's (6.31 against 6.245 mV for bit 0 at
+tt), and the model's budget gave the DAC weights 0.4 dB. The fine comparator's input pair loads Y
+differently when it fires, and the bit that each firing sets moves Y while the pair is on. Firing
+fcmp with its enable held high but the decisions still from sources read the MSB 0.8 % lower
+again when the source's direction went against the comparator's own decision. The fine
+comparator now fires through each fine phase and sets the fine bits itself, as in the converter,
+from residues near -15 and +15 mV that take every bit both ways, and each step's direction is read
+from its latches: 6.25 mV for bit 0 and 50.13 mV for bit 3 at tt.
