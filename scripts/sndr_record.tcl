@@ -100,8 +100,8 @@ foreach corner $corners {
 set out [open $output w]
 puts $out "# SNDR of the transistor converter beside the model"
 puts $out ""
-puts $out "Written by `make sndr-transistors` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\
-from one unsampled run of each bench in `signoff/records/orpsa_records.toml`:"
+puts $out "Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from unsampled runs of the\
+benches in `signoff/records/orpsa_records.toml`, which `make sndr-transistors` makes:"
 puts $out ""
 puts $out "    $command"
 puts $out ""

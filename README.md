@@ -174,7 +174,7 @@ runs were not made here.
 `make sndr-transistors` ran once. The assembly, with the extracted fcmp, converted 64 samples of a
 9.69 MHz sine at ss_cold and ss_hot (about 80 CPU-minutes each) and read 48.35 and 48.92 dB of
 SNDR. It samples 1.81 ns after the model, whose controller has no output delay; with its sine
-moved that much ahead, the model with noise off reads 48.79 and 48.71 dB, and 47 and 52 of the
+moved that much ahead, the model with noise off reads 49.03 and 48.73 dB, and 48 and 53 of the
 64 codes are the same as the transistors', the rest one apart (`doc/sndr_transistors.md`).
 
 `make budget` runs the sine at tt with one error source at a time:
