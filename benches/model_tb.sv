@@ -4,7 +4,7 @@
 // (first edge at 20 ns, +0.75 V held through calibration, codes 3 29 58 95 127 144 171 200 231
 // 252 at their centres, each changed at edge 8 of the frame before its own).
 // +stimulus=sine: amplitude +amplitude_dbfs, +cycles periods in +samples conversions, updated
-// every +step_ps (100 ps), from reset, and +lead_ns ahead of time (to line the model's sampling
+// every +step_ps (100 ps), from reset, and +advance_ns ahead of time (to line the model's sampling
 // instants up with a transistor run's); the conversions after the first +skip past CAL_DONE are
 // written.
 // Each conversion goes to +codes=FILE as "code time_ns".
@@ -65,19 +65,19 @@ module model_tb;
 
   // coherent sine, held between updates
   task automatic sine_inputs();
-    real amplitude, frequency, step, samples, cycles, dbfs, lead;
+    real amplitude, frequency, step, samples, cycles, dbfs, advance;
     if (!$value$plusargs("amplitude_dbfs=%f", dbfs))  dbfs = -0.5;
     if (!$value$plusargs("samples=%f", samples))      samples = 1024;
     if (!$value$plusargs("cycles=%f", cycles))        cycles = 509;
     if (!$value$plusargs("step_ps=%f", step))         step = 100;
     if (!$value$plusargs("skip=%d", skip))            skip = 4;
-    if (!$value$plusargs("lead_ns=%f", lead))         lead = 0;
+    if (!$value$plusargs("advance_ns=%f", advance))      advance = 0;
     wanted    = int'(samples);
     amplitude = full_scale / 2.0 * 10.0 ** (dbfs / 20.0);
     frequency = cycles / samples / frame;
     step      = step / 1000.0;
     forever begin
-      vinp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * frequency * ($realtime + lead));
+      vinp = vcm + amplitude / 2.0 * $sin(2.0 * 3.14159265358979 * frequency * ($realtime + advance));
       vinn = 2.0 * vcm - vinp;
       #(step);
     end

@@ -78,7 +78,7 @@ foreach corner $corners {
     set aligned [file join $folder sine_aligned.codes]
     if {[catch {exec vvp -n [file join $folder model_tb.vvp] +params=[file join $folder model.params] \
                     +stimulus=sine +samples=64 +cycles=31 +skip=2 +noise=0 \
-                    +lead_ns=[format %.4f [expr {1e9 * $delay}]] +codes=$aligned} message]} {
+                    +advance_ns=[format %.4f [expr {1e9 * $delay}]] +codes=$aligned} message]} {
         puts stderr "sndr_record: the aligned model run failed: $message"
         exit 1
     }
