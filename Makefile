@@ -66,7 +66,7 @@ budget: netlist layout
 	@grep -h "^budget " $(BUILD)/budget/spec/budget/tt/*.log
 
 # The transistor converter on a sine beside the model at the slow corners, once, outside CI; the
-# record goes to doc/ (each transistor run takes about an hour)
+# record goes to doc/ (each transistor run takes about 80 CPU-minutes)
 SINE_RUN := signoff sim signoff/records/orpsa_records.toml sine_transistors sine_model \
             --corner ss_cold,ss_hot -j 2 --out $(BUILD)/sine
 
