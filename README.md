@@ -139,7 +139,7 @@ the current netlists. Nothing is typed in but the specification's full scale.
 |---|---|---|---|
 | `orpsa_sampler` | bootsw_s, X | each side tracks its input, dx/dt = (v - x)/(R(v) C), with R(v) a quadratic through four levels and C the capacitance on X and Y (X alone while S2 is open); X shares charge with the residue on Y when S2 closes; S1 adds its pedestal a + b (v - vcm) and kT/C of X and Y at the sampling instant (Huang, section 2.2.2, eq. 2-1) | arrays run: settling area and source charge of 0.2 V steps at four levels a side, charge of X alone, X against the source at +0.75 V and -0.70 V |
 | `orpsa_transfer` | bootsw_t, Y | y = g (x + dac_x) + y0 when S2 opens, plus kT C_X/((C_X + C_Y) C_Y) a side (eq. 2-3), so the residue carries kT/C_Y in all; CAL shorts Y | arrays run: X just before S2 opens and Y at the first fine firing, residues 0 and +50 mV |
-| `orpsa_cdac` | cdac_c, cdac_f | set-only bit latches (select high, CLK low, the other latch clear); a bit moves the top plates by its measured weight, a bit with neither or both latches set stays in its sampling state | arrays run: every bit's step, both directions where the run takes them |
+| `orpsa_cdac` | cdac_c, cdac_f | set-only bit latches (select high, CLK low, the other latch clear); a bit moves the top plates by its measured weight, a bit with neither or both latches set stays in its sampling state | arrays run: every bit's step in both directions, the coarse bits set from sources, the fine bits by the fine comparator firing as in a conversion |
 | `orpsa_comparator` | cmp_c, fcmp | decides on v - v_trip + n; regeneration takes t_1mV + tau_r ln(1 mV/abs(v)), and a decision that needs longer than the half period sets no latch and leaves DEC unknown (read as 0); fcmp's trip point moves with the trim code through its code 0, 16 and 31 trip points, and CAL raises it by half a step | fine and coarse runs: trip points by bisection, decision time 1 mV and 30 uV above the trip point; noise run: density at the integration nodes over the integration time, as the noise bench estimates it |
 
 The benches drive `module orpsa_model` (ports `vinp`, `vinn` as reals, `clk`, `rst_n`,
@@ -172,6 +172,12 @@ difference as `agree_lsb`. In the CI run of the results above:
 The model reads the transistors' ten codes exactly at tt and ss_cold; at ss_hot it reads 4, 126
 and 200 where the transistors read 3, 127 and 199, and at ff_hot 231 and 252 where they read 232
 and 253.
+
+`make sndr-transistors` ran once. The assembly, with the extracted fcmp, converted 64 samples of a
+9.69 MHz sine at ss_cold and ss_hot (about 80 CPU-minutes each) and read 48.35 and 48.92 dB of
+SNDR. It samples 1.81 ns after the model, whose controller has no output delay; with its sine
+moved that much ahead, the model with noise off reads 49.03 and 48.73 dB, and 48 and 53 of the
+64 codes are the same as the transistors', the rest one apart (`doc/sndr_transistors.md`).
 
 `make budget` runs the sine at ss_hot, the corner with the lowest SNDR, with one error source at
 a time (outside CI):
@@ -315,7 +321,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the list of open ite
 | `make plots` | installs matplotlib (`scripts/plots_requirements.txt`) into a venv under `build/plots` and draws the datasheet's curves into `doc/` (below) |
 | `make test-plots` | tests of the plot scripts against their records in `tests/cases` (not in `make test`: it installs from PyPI) |
 | `make budget` | the model's error budget at ss_hot, the worst corner for SNDR: the sine with one error source at a time |
-| `make sndr-transistors` | the assembly on a 64-conversion sine beside the model at ss_cold and ss_hot, once, outside CI (about an hour a corner); writes `doc/sndr_transistors.md` |
+| `make sndr-transistors` | the assembly on a 64-conversion sine beside the model at ss_cold and ss_hot, once, outside CI (about 80 CPU-minutes a corner); writes `doc/sndr_transistors.md` |
 | `make flow` | the controller through the stock OpenROAD flow into `build/flow` |
 | `make controller-power` | the controller's power at tt from the routed flow and a 20 MS/s VCD |
 | `make datasheet-records` | the model's sine and slow ramp at ss_hot and the spectrum and INL/DNL plots from them |
