@@ -17,8 +17,9 @@
 VINP_SRC vin_p 0 sin({vcm} {amplitude/2} {fin} 0 0 0)
 VINN_SRC vin_n 0 sin({vcm} {-amplitude/2} {fin} 0 0 0)
 
-* as the convert bench: KLU, reltol 1e-3 and a 500 ps step limit
-.option reltol=1e-3 klu
+* solver as the convert bench: reltol 1e-4, a 0.1 pC charge tolerance, KLU, no device bypass,
+* a 500 ps step limit
+.option reltol=1e-4 chgtol=1e-13 klu
 .tran 50p {tstop} 0 500p
 
 .control
