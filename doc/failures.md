@@ -92,6 +92,21 @@ showed it losing charge on nodes held only by capacitance ("Charge lost with byp
 cdac bench takes KLU (0.7 of its time, figures unchanged) and the power bench three frames in
 place of five. The CPU aim is still missed.
 
+**CI over its CPU aim (third attempt).** The CI run of 3ceb9b5 took 361 CPU-minutes against 180,
+thirteen converter-length runs (convert 9, agreement 4) of 15-21 minutes being about 250 of them.
+A study on a 150 ns slice of its tt convert run (101 s, 3,084 time points, 566 rejected, 11,569
+iterations): reltol 3e-4, trtol 14, itl4 20 and 50 and delmin 1 ps gave the same counts to the
+point, because with the 0.1 pC charge tolerance the truncation error never limits the step; the
+steps are set by breakpoints (source and bridge edges) and by the bridges' threshold events, and
+after each breakpoint the step starts again near 0.4-1.2 ps and doubles, about seven points to get
+back to 100 ps. minbreak 1 ps and 5 ps took 5-6 % off, vntol 1e-5 with abstol 1e-10 5 %, Gear
+integration added 18 % and a 200 ps step limit 8 %. Device evaluation is three quarters of the
+time, over 922 transistors, 243 of them the extracted fcmp (one device a drawn finger). Eight
+copies run side by side cost what one costs alone (36-37 s against 35 s on a 60 ns slice), so the
+CPU sum does not depend on CI's parallelism. With the rows as they stand (ten converter-length
+runs locked, three own) the aim is out of reach on this simulator; it stays open with its best
+figure, 361 CPU-minutes.
+
 **Last sample read as a missing strobe.** The convert run stops while an eleventh frame samples, and
 the code-error script at first failed on that sample. A last sample that the run cuts off is now
 no conversion, and a missing strobe anywhere else still fails.
