@@ -1,11 +1,15 @@
 #!/usr/bin/env tclsh
 # Writes doc/crossings.md from a `signoff sim` run of the crossing corners (make crossings)
 
-if {$argc != 3} {
-    puts stderr "usage: crossings_record.tcl SPEC_FOLDER COMMAND_LINE OUTPUT"
+# COMMIT: the commit that the runs were made at (default: this work tree's HEAD)
+if {$argc != 3 && $argc != 4} {
+    puts stderr "usage: crossings_record.tcl SPEC_FOLDER COMMAND_LINE OUTPUT ?COMMIT?"
     exit 2
 }
-lassign $argv spec command output
+lassign $argv spec command output commit
+if {$commit eq ""} {
+    set commit [exec git -C [file dirname [file normalize [info script]]] rev-parse --short HEAD]
+}
 
 foreach name {table.md values.csv} {
     if {![file readable [file join $spec $name]]} {
@@ -30,7 +34,7 @@ set out [open $output w]
 puts $out "# Crossings"
 puts $out ""
 puts $out "Written by `make crossings` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\
-from one unsampled run of each bench at the crossing corners of\
+from one unsampled run of each bench, made at commit $commit, at the crossing corners of\
 `signoff/crossings/orpsa_crossings.toml`:"
 puts $out ""
 puts $out "    $command"

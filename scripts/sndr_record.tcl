@@ -1,11 +1,15 @@
 #!/usr/bin/env tclsh
 # Writes doc/sndr_transistors.md from a `signoff sim` run of the sine benches (make sndr-transistors)
 
-if {$argc != 3} {
-    puts stderr "usage: sndr_record.tcl SPEC_FOLDER COMMAND_LINE OUTPUT"
+# COMMIT: the commit that the runs were made at (default: this work tree's HEAD)
+if {$argc != 3 && $argc != 4} {
+    puts stderr "usage: sndr_record.tcl SPEC_FOLDER COMMAND_LINE OUTPUT ?COMMIT?"
     exit 2
 }
-lassign $argv spec command output
+lassign $argv spec command output commit
+if {$commit eq ""} {
+    set commit [exec git -C [file dirname [file normalize [info script]]] rev-parse --short HEAD]
+}
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
@@ -100,8 +104,8 @@ foreach corner $corners {
 set out [open $output w]
 puts $out "# SNDR of the transistor converter beside the model"
 puts $out ""
-puts $out "Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from unsampled runs of the\
-benches in `signoff/records/orpsa_records.toml`, which `make sndr-transistors` makes:"
+puts $out "Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from unsampled runs, made at commit\
+$commit, of the benches in `signoff/records/orpsa_records.toml`, which `make sndr-transistors` makes:"
 puts $out ""
 puts $out "    $command"
 puts $out ""
