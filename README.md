@@ -266,11 +266,10 @@ all against 1.5 mW.
 
 `make crossings` ran each block's shortest bench and the converter bench once, unsampled, at
 slow-cold with 1.98 V, fast-hot with 1.62 V and the two passive-against-transistor crossings
-(`doc/crossings.md`). The converter read its ten codes within 1 LSB at all four, and every
-comparator, trim and noise row held. The cdac bench's step ratio missed 0.5 % at slow-cold with
-1.98 V (0.61 %), and the gain spread reached -0.77 % and +1.07 % with the passives against the
-transistors; both stand on `signoff/pending`. That record was made on the layout before the aux
-nets were shielded and has not been run again since.
+(`doc/crossings.md`, commit 2ecc177, the layout with the aux nets shielded). The converter read its
+ten codes within 1 LSB at all four, and every comparator, trim and noise row held. The cdac
+bench's step ratio missed 0.5 % at slow-cold with 1.98 V (0.60 %), and the gain spread reached
+-0.77 % and +1.07 % with the passives against the transistors; both stand on `signoff/pending`.
 
 ## CI time
 

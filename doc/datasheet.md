@@ -266,5 +266,5 @@ clock edge at ss_n40C_1v60 against the 1.5 ns that the frame and the transistor 
 flow_setup_slack reads -1.538 ns (the clock tree places the registers 1.2 to 1.4 ns after the pin;
 closing it needs the analog blocks clocked from the controller's tree, or the outputs launched
 earlier); the converter's gain spread over corners misses the own ±0.4 % row (1.1 % of spread);
-the crossings' step ratio misses the own 0.5 % row at ss_cold with 1.98 V (0.61 %); CI takes
+the crossings' step ratio misses the own 0.5 % row at ss_cold with 1.98 V (0.60 %); CI takes
 more than its 180 CPU-minute aim; and the transistor sine's record is not in this landing yet.
