@@ -175,6 +175,16 @@ Three attempts:
    figure. Narrowing it needs less non-MIM capacitance on X and Y (the fcmp input pair alone is
    about 35 fF a side) or a gain trim, neither of which fits this pass.
 
+**Step ratio at the crossings.** The crossings read the coarse step against eight fine steps 0.60 %
+off at ss_cold with 1.98 V against the own 0.5 % row (doc/crossings.md). At the CI corners the
+ratio is already centred: coarse/(8 fine) - 1 reads -0.45 % at ss_cold and +0.41 % at ff_hot (cdac
+bench, hold 167, dummy 16), a spread of 0.86 % from the same non-MIM capacitance that spreads the
+gain. One hold unit on Y against one dummy unit on X moves the ratio by about 0.5 % and leaves the
+gain where it was (within 0.003 %). Two runs of the cdac bench at the four corners, outside CI:
+hold 166 with dummy 17 read 1.02 % at ss_cold, and hold 168 with dummy 15 read 0.93 % at ff_hot
+(0.13 % at ss_cold). Both are worse at one end, so the counts stay at 167 and 16, and the
+crossing stays open with 0.60 %; narrowing the spread needs what narrowing the gain spread needs.
+
 **Track memory (F2).** X used to start each track at the previous sample. With the coarse array
 reset and X tracking from edge 8 of the previous frame, a 1.6 V differential step leaves 0.01 mV at
 tt and 0.30-0.40 mV at the slow corners at 240 MHz (cdac bench, schematic fcmp). Only the charge
