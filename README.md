@@ -173,11 +173,13 @@ The model reads the transistors' ten codes exactly at tt and ss_cold; at ss_hot 
 and 200 where the transistors read 3, 127 and 199, and at ff_hot 231 and 252 where they read 232
 and 253.
 
-`make sndr-transistors` ran once. The assembly, with the extracted fcmp, converted 64 samples of a
-9.69 MHz sine at ss_cold and ss_hot (about 80 CPU-minutes each) and read 48.35 and 48.92 dB of
-SNDR. It samples 1.81 ns after the model, whose controller has no output delay; with its sine
-moved that much ahead, the model with noise off reads 49.03 and 48.73 dB, and 48 and 53 of the
-64 codes are the same as the transistors', the rest one apart (`doc/sndr_transistors.md`).
+`make sndr-transistors` ran once, at commit 2ecc177. The assembly, with the extracted fcmp,
+converted 64 samples of a 9.69 MHz sine at ss_cold and ss_hot (163 CPU-minutes for the two,
+1:25 wall) and read 49.22 and 49.11 dB of SNDR; the model on the same stimulus read 48.69 and
+49.05 dB with noise on, 49.17 and 49.43 dB with it off. The transistors sample 1.81-1.83 ns after
+the model, whose controller has no output delay; with its sine moved that much ahead, the model
+with noise off reads 49.33 and 48.20 dB, within 1 dB of the transistors, and 60 and 55 of the 64
+codes are the same as the transistors', the rest one apart (`doc/sndr_transistors.md`).
 
 `make budget` runs the sine at ss_hot, the corner with the lowest SNDR, with one error source at
 a time (outside CI):

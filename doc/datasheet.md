@@ -172,11 +172,12 @@ LSB at every corner (bench agreement), the same ten at tt and ss_cold.
 ### The model's SNDR against the transistors
 
 `make sndr-transistors` ran the assembly (fcmp extracted) on a coherent sine of 31 periods in 64
-conversions, -0.5 dBFS, at ss_cold and ss_hot once, outside CI: 48.35 dB and 48.92 dB, against the
-model's 48.78 and 48.42 dB on its 1024-sample sine above. On the same 64-conversion stimulus, with
-the model's sampling instants moved 1.81 ns later to match the transistor benches' controller
-delay, the model read within 1 dB of the transistors and every code within 1 of theirs. That
-record and the generator change that lines the instants up are not in this landing (see below).
+conversions, -0.5 dBFS, at ss_cold and ss_hot once, outside CI, at commit 2ecc177: 49.22 dB and
+49.11 dB. The model on the same 64 conversions read 48.69 and 49.05 dB with noise on. ngspice's
+devices are silent in a transient, so the like of the transistor run is the model with noise off,
+with its sampling instants moved 1.81-1.83 ns later to match the transistor benches' controller
+delay: 49.33 and 48.20 dB, within 1 dB of the transistors, with 60 and 55 of the 64 codes the
+same and the others one apart (`doc/sndr_transistors.md`).
 
 ### Error budget
 
@@ -267,4 +268,4 @@ flow_setup_slack reads -1.538 ns (the clock tree places the registers 1.2 to 1.4
 closing it needs the analog blocks clocked from the controller's tree, or the outputs launched
 earlier); the converter's gain spread over corners misses the own ±0.4 % row (1.1 % of spread);
 the crossings' step ratio misses the own 0.5 % row at ss_cold with 1.98 V (0.60 %); CI takes
-more than its 180 CPU-minute aim; and the transistor sine's record is not in this landing yet.
+more than its 180 CPU-minute aim.
