@@ -31,13 +31,13 @@ source [file join $root benches trip_search.tcl]
 # Frame times from the edge lead cycles after the rising edge that starts cycle 0 of a frame
 proc frame_at {lead cycles {delay 0}} { return [at [expr {$cycles - $lead}] $delay] }
 
-# The controller's search: CAL = 1, bit b = 4..0 tried from edge 0 of its frame,
+# The controller's search: CAL = 1, bit b = 4..0 tried from edge 1 of its frame,
 # five firings at 7.5 .. 11.5, majority 1 clears the bit. All five firings see the same
 # input, and the decision history moves the trip point (about 0.2 mV on the schematic; on the
 # extracted fcmp a firing leaves about 1 mV on the aux gates, half that input-referred), so a
 # frame whose first decision is faster than one 2 mV from the trip (t_fast) is cut after that
 # firing; other frames run until three decisions agree. The unsampled run steps the code at
-# edge 0 and lets the aux gates settle as the controller does. A sampled run starts each frame from the operating point
+# edge 1 and lets the aux gates settle as the controller does. A sampled run starts each frame from the operating point
 # at the tried code, six cycles later, which leaves out only the settling that the unsampled run
 # measures (aux_settle_mv).
 proc calibration {settled} {

@@ -31,6 +31,7 @@ RINN vin_n vinn 200
 XDUT vinp vinn vref vtrim clk rst_n trim_force trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid cal_done
 + trim_out4 trim_out3 trim_out2 trim_out1 trim_out0 vdda 0 vddd 0 orpsa tctl={tctl}
++ ttree={ttree}
 
 * output pins loaded as by the chip's wiring
 CLD7 dout7 0 10f

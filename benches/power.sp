@@ -5,7 +5,7 @@
 .include orpsa_fixture.spice
 
 * defaults for a run by hand; the corner's own values come later and win
-.param vdd=1.8 vref=1.2 vtrim=1.2 vcm=0.8 fclk=240e6 tctl=1.5n
+.param vdd=1.8 vref=1.2 vtrim=1.2 vcm=0.8 fclk=240e6 tctl=1.5n ttree=0
 .param force=1 trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param tframe0={tclk + 7/fclk}
 .param tfrom={tframe0 + frame} tto={tframe0 + 4*frame}

@@ -7,6 +7,7 @@ proc at {cycles {delay 0}} { return [format %.6g [expr {$cycles * $::period + $d
 # ---- ngspice control fragments ------------------------------------------------------
 
 # T4..T0 step from code vector $from to code vector $to at the controller's output delay
+# after edge 1, where the controller changes TRIM (rtl/sar_ctrl.sv)
 proc set_code {from to} {
     set out {}
     foreach bit {4 3 2 1 0} {
@@ -14,7 +15,7 @@ proc set_code {from to} {
         set twice [expr {2 * $weight}]
         lappend out "let level_from = $::vdd * (floor($from / $weight) - 2 * floor($from / $twice))"
         lappend out "let level_to = $::vdd * (floor($to / $weight) - 2 * floor($to / $twice))"
-        lappend out "alter @vt$bit\[pwl\] = \[ 0 \$&level_from $::tctl \$&level_from [at 0 [expr {$::tctl + $::edge}]] \$&level_to \]"
+        lappend out "alter @vt$bit\[pwl\] = \[ 0 \$&level_from [at 1 $::tctl] \$&level_from [at 1 [expr {$::tctl + $::edge}]] \$&level_to \]"
     }
     return [join $out \n]
 }

@@ -13,9 +13,10 @@ SC_LIB                 = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
-# Repair aims past zero: the outputs it cannot mend (see the SDC) hold its effort otherwise
-export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.15
+# Repair aims past zero: the flow times the core's ports from gate_analog's pin and with
+# estimated wires, the bench from the port and the extracted ones
+export SETUP_SLACK_MARGIN = 0.2
 
 # Sums mapped as logic by ABC: the kit's full adders take about 1 ns a stage at ss_n40C_1v60
 export ADDER_MAP_FILE :=
@@ -38,6 +39,13 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # drew about 0.7 mW at tt
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+# CLK_ANALOG is set at the registers' leaf level after the tree (flow/post_cts.tcl), which
+# then makes the timing repair that the CTS step would have made before it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_ROOT)/flow/post_cts.tcl
+# Two corners a session: the SDC counts the core's budgets from gate_analog's output pin
+# in place of the generated clock on CLK_ANALOG (see there)
+export SAR_CTRL_FLOW = 1
 
 # Repair may change a cell's footprint, and synthesis leaves out the kit's 3- and 4-input OR
 # gates of strength 1, which take 1.1-1.5 ns at ss_n40C_1v60 with three loads

@@ -91,10 +91,12 @@ lassign [vcd_activity $vcd $scope] window bits
 set window_s [expr {$window * 1e-12}]
 puts [format "VCD window: %.1f ns, %d clock periods" [expr {$window * 1e-3}] \
           [expr {round($window_s / $period)}]]
+# Toggles a ns: OpenSTA turns -activity into a density with the shortest clock period,
+# which the generated clock CLK_ANALOG leaves at zero until timing is updated
 proc activity {bits name} {
-    upvar window_s window_s period period
+    upvar window_s window_s
     lassign [dict get $bits $name] toggles duty
-    return [list -activity [expr {max($toggles * $period / $window_s, 0.0)}] -duty $duty]
+    return [list -density [expr {max($toggles / ($window_s * 1e9), 0.0)}] -duty $duty]
 }
 
 # Inputs but the clock
@@ -123,13 +125,13 @@ foreach inst [get_cells *] {
     incr annotated
 }
 # Clock gates: their enables, and the gated clocks' own pulses
-foreach gate {gate_search gate_coarse gate_fine gate_dout} {
+foreach gate {gate_search gate_coarse gate_fine gate_dout gate_analog} {
     set_power_activity -pins [get_pins $gate.cell/GATE] {*}[activity $bits $scope/$gate/enable]
     set_power_activity -pins [get_pins $gate.cell/GCLK] {*}[activity $bits $scope/$gate/gated_clk]
     incr annotated 2
 }
 puts "pins annotated from the VCD: $annotated; registers left to OpenSTA: [llength $unnamed] $unnamed"
-foreach gate {gate_search gate_coarse gate_fine gate_dout} {
+foreach gate {gate_search gate_coarse gate_fine gate_dout gate_analog} {
     lassign [get_property [get_pins $gate.cell/GCLK] activity] density duty origin
     puts [format "%s: %.3f clock pulses a period (%s)" $gate [expr {$density * $period / 2}] $origin]
 }

@@ -1,6 +1,7 @@
 // ORPSA converter in real numbers around the controller's own RTL
 //
-// The analog blocks sit as the assembly connects them: S1 samples the input on X, cmp_c and the
+// The analog blocks sit as the assembly connects them, clocked by the controller's CLK_ANALOG:
+// S1 samples the input on X, cmp_c and the
 // coarse array resolve four bits on X with Y attached, S2 leaves the residue on Y, and the fine
 // comparator and fine array resolve four more plus the fifth decision. sar_ctrl sequences them,
 // runs the trim search after reset and merges the bits into DOUT. Every parameter is read at
@@ -23,7 +24,7 @@ module orpsa_model (
 );
 
   // controller outputs and the latch words it reads
-  logic       sample, xfer, enc, enf, cal, rst_coarse, rst_fine;
+  logic       clk_analog, sample, xfer, enc, enf, cal, rst_coarse, rst_fine;
   logic [3:0] sel_coarse, sel_fine;
   logic [4:0] trim;
   logic [3:0] coarse_high, coarse_low, fine_high, fine_low;
@@ -40,12 +41,12 @@ module orpsa_model (
   );
 
   orpsa_cdac #(.STAGE("coarse")) coarse_dac (
-      .clk, .rst(rst_coarse), .sel(sel_coarse), .dp(coarse_p), .dn(coarse_n),
+      .clk(clk_analog), .rst(rst_coarse), .sel(sel_coarse), .dp(coarse_p), .dn(coarse_n),
       .bh(coarse_high), .bl(coarse_low), .shift(dac_x)
   );
 
   orpsa_comparator #(.STAGE("coarse")) coarse_cmp (
-      .clk, .en(enc), .cal(1'b0), .trim(5'd16), .vin(x_diff),
+      .clk(clk_analog), .en(enc), .cal(1'b0), .trim(5'd16), .vin(x_diff),
       .outp(coarse_p), .outn(coarse_n), .dec(coarse_dec)
   );
 
@@ -54,19 +55,19 @@ module orpsa_model (
   );
 
   orpsa_cdac #(.STAGE("fine")) fine_dac (
-      .clk, .rst(rst_fine), .sel(sel_fine), .dp(fine_p), .dn(fine_n),
+      .clk(clk_analog), .rst(rst_fine), .sel(sel_fine), .dp(fine_p), .dn(fine_n),
       .bh(fine_high), .bl(fine_low), .shift(dac_y)
   );
 
   orpsa_comparator #(.STAGE("fine")) fine_cmp (
-      .clk, .en(enf), .cal, .trim, .vin(y_diff),
+      .clk(clk_analog), .en(enf), .cal, .trim, .vin(y_diff),
       .outp(fine_p), .outn(fine_n), .dec(fine_dec)
   );
 
   sar_ctrl controller (
       .clk, .rst_n, .trim_in, .trim_force,
       .coarse_high, .coarse_low, .fine_high, .fine_low, .fine_decision(fine_dec),
-      .sample, .xfer, .enc, .enf, .cal, .rst_coarse, .rst_fine, .sel_coarse, .sel_fine,
+      .clk_analog, .sample, .xfer, .enc, .enf, .cal, .rst_coarse, .rst_fine, .sel_coarse, .sel_fine,
       .trim, .dout, .dvalid, .cal_done, .trim_out
   );
 

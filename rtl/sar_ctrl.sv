@@ -10,10 +10,14 @@
 // In conversion frames the coarse and fine bit latches of the CDACs are summed into
 // DOUT, an undecided bit counting half its weight.
 //
+// CLK_ANALOG is the clock of the analog core: CLK through a clock gate held open, so
+// that it leaves the clock tree at the registers' own level, and every control output
+// settles a fixed clock-to-output delay after it whatever the tree's latency.
+//
 // Timing at ss_n40C_1v60: each output is decoded from the present state in a few
 // levels; the merge is spread over edges 7, 0 and 1; the fifth fine decision, which
-// settles less than a half cycle before edge 0, only selects between values that are
-// ready before it arrives.
+// settles less than a half cycle before edge 0, goes straight into a register there,
+// and TRIM takes the code it picks at edge 1.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -28,6 +32,7 @@ module sar_ctrl (
     input  wire logic [3:0] fine_high,
     input  wire logic [3:0] fine_low,
     input  wire logic       fine_decision,
+    output logic            clk_analog,
     output logic            sample,
     output logic            xfer,
     output logic            enc,
@@ -123,7 +128,10 @@ module sar_ctrl (
 
   // Frame sequencing
   logic [3:0] cycle;
-  frame_t     frame, frame_next;
+  // kept in its binary code: a one-hot recoding makes the idle state's bit a set
+  // flip-flop, 1.6 ns from clock to output at ss_n40C_1v60
+  (* fsm_encoding = "none" *) frame_t frame;
+  frame_t     frame_next;
   logic       last_cycle;
   logic       in_convert, in_track, in_search, in_idle, samples_frame, track_ahead;
   logic       cal_pending;
@@ -184,6 +192,23 @@ module sar_ctrl (
   logic       xfer_rise_next;
   logic [3:0] sel_coarse_next, sel_fine_next;
   logic       xfer_rise, xfer_closed;
+  // The array resets are held inverted, so that their registers reset to zero like the
+  // others (a set flip-flop takes 1.45 ns from clock to output at ss_n40C_1v60, 0.5 ns
+  // more), and on the core's clock: they must leave at least 0.3 ns after its edge and
+  // settle within 1.5 ns, a window that takes no tree skew
+  logic       free_coarse, free_fine;
+
+  always_ff @(posedge clk_analog or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      free_coarse <= 1'b0;
+      free_fine   <= 1'b0;
+    end else begin
+      free_coarse <= !rst_coarse_next;
+      free_fine   <= !rst_fine_next;
+    end
+
+  assign rst_coarse = !free_coarse;
+  assign rst_fine   = !free_fine;
 
   // X tracks from edge 8 when the next frame samples: in every conversion frame and in
   // the last search frame. XFER stays low, so Y never sees the input there.
@@ -223,8 +248,6 @@ module sar_ctrl (
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       sample     <= 1'b0;
-      rst_coarse <= 1'b1;
-      rst_fine   <= 1'b1;
       enc        <= 1'b0;
       enf        <= 1'b0;
       cal        <= 1'b0;
@@ -234,8 +257,6 @@ module sar_ctrl (
       dvalid     <= 1'b0;
     end else begin
       sample     <= sample_next;
-      rst_coarse <= rst_coarse_next;
-      rst_fine   <= rst_fine_next;
       enc        <= enc_next;
       enf        <= enf_next;
       cal        <= cal_next;
@@ -247,21 +268,44 @@ module sar_ctrl (
 
   // XFER opens on the falling edge 6.5, where XFER_CLOSED rises while the rising-edge
   // register is high; XFER_CLOSED falls at 7.5, after the other has fallen at 7, so
-  // the AND of the two never glitches.
+  // the AND of the two never glitches. The falling-edge register takes cycle 6 from a
+  // rising-edge one, so that its half cycle holds no decoding.
+  logic in_six;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      in_six <= 1'b0;
+    else
+      in_six <= (cycle == 4'd5);
+
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n)
       xfer_closed <= 1'b0;
     else
-      xfer_closed <= (cycle == 4'd6);
+      xfer_closed <= in_six;
 
   assign xfer = xfer_rise && !xfer_closed;
 
   // Clock-gated groups. With TRIM_FORCE high, the trim group is loaded once a frame.
   logic clk_search, clk_coarse, clk_fine, clk_dout;
   logic search_enable, coarse_enable, fine_enable, dout_enable;
+  logic trim_due;                    // edge 1 after a search group pulse at edge 0
+  logic search_enable_q;
 
-  assign search_enable = (in_search && cycle >= 4'd7)
-                      || (last_cycle && (in_track || force_on));
+  // The search group pulses at edges 8-12 of a search frame, at the end of the tracking
+  // frame, at every frame's end while TRIM_FORCE is high, and at edge 1 after such an end
+  // (trim_due). The gate sits near the tree's root, about 0.9 ns ahead of the registers,
+  // so the enable comes from a register, loaded a cycle ahead; the idle cycle after reset
+  // has its own term.
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      search_enable_q <= 1'b0;
+    else
+      search_enable_q <= (!last_cycle && ((in_search && cycle >= 4'd6)
+                                          || (cycle == 4'd10 && (in_track || force_sync[0]))))
+                      || (search_enable ? last_cycle : trim_due);
+
+  assign search_enable = search_enable_q || (in_idle && force_on);
   assign coarse_enable = in_convert && (cycle == 4'd6);
   assign fine_enable   = in_convert && last_cycle;
   assign dout_enable   = (cycle == 4'd0) && converted;
@@ -271,12 +315,28 @@ module sar_ctrl (
   sar_clock_gate gate_fine   (.clk(clk), .enable(fine_enable),   .gated_clk(clk_fine));
   sar_clock_gate gate_dout   (.clk(clk), .enable(dout_enable),   .gated_clk(clk_dout));
 
+  // The analog core's clock: a gate like the others, always open, so the tree builder
+  // places it among the registers' clock pins
+  sar_clock_gate gate_analog (.clk(clk), .enable(1'b1), .gated_clk(clk_analog));
+
+  // The fine comparator's decision, registered at every edge on the core's own clock: the
+  // comparator fires on its falling edge, and the half cycle to the next rising edge holds
+  // no tree skew. The SR latch holds a decision until the next firing, so DECISION_Q keeps
+  // the fifth decision (11.5) from edge 0 to edge 1.
+  logic decision_q;
+
+  always_ff @(posedge clk_analog or negedge rst_sync_n)
+    if (!rst_sync_n)
+      decision_q <= 1'b0;
+    else
+      decision_q <= decision_in;
+
   // Trim and search. Each decision is registered at the edge after it (edges 8-12) and
   // counted one cycle later, so at the last cycle VOTES holds the first three and
-  // DECISION_Q the fourth. The fifth selects between the two next trims.
+  // DECISION_Q the fourth. Edge 0 keeps the two next trims while DECISION_Q takes the
+  // fifth decision, and TRIM takes the one that it picks at edge 1.
   logic [2:0] votes, four_votes;
-  logic       decision_q;
-  logic [4:0] trim_if_one, trim_if_zero, trim_next;
+  logic [4:0] trim_if_one, trim_if_zero, trim_one_q, trim_zero_q;
 
   assign four_votes = votes + {2'b00, decision_q};
 
@@ -307,18 +367,22 @@ module sar_ctrl (
     end
   end
 
-  sar_late_select late_trim (.select(decision_in), .if_one(trim_if_one),
-                             .if_zero(trim_if_zero), .chosen(trim_next));
-
   always_ff @(posedge clk_search or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      trim       <= 5'b00000;
-      tried      <= 5'b00000;
-      votes      <= 3'd0;
-      decision_q <= 1'b0;
+      trim        <= 5'b00000;
+      trim_one_q  <= 5'b00000;
+      trim_zero_q <= 5'b00000;
+      trim_due    <= 1'b0;
+      tried       <= 5'b00000;
+      votes       <= 3'd0;
     end else begin
-      trim       <= trim_next;
-      decision_q <= decision_in;
+      trim_due   <= last_cycle;
+      if (trim_due)
+        trim <= decision_q ? trim_one_q : trim_zero_q;
+      // the next trims, read only at the edge after the last cycle (trim_due), so they
+      // load at every pulse without an enable
+      trim_one_q  <= trim_if_one;
+      trim_zero_q <= trim_if_zero;
       if (last_cycle) begin
         votes <= 3'd0;
         if (next_search && in_track)
@@ -330,7 +394,14 @@ module sar_ctrl (
       end
     end
 
-  assign trim_out = trim;
+
+  // TRIM_OUT, a copy of TRIM in registers on CLK_ANALOG's net: a copy on the search group's
+  // clock would be merged with TRIM by synthesis, and TRIM's registers also drive logic
+  always_ff @(posedge clk_analog or negedge rst_sync_n)
+    if (!rst_sync_n)
+      trim_out <= 5'b00000;
+    else if (trim_due)
+      trim_out <= decision_q ? trim_one_q : trim_zero_q;
 
   // The merge in three steps. Edge 7: the coarse bits, static from edge 6 until the
   // coarse reset at edge 8, as C - 1 (-1..29), so that DOUT = clip(8(C - 1) + F + fifth)
@@ -343,21 +414,17 @@ module sar_ctrl (
     else
       coarse_base <= $signed({1'b0, digits_sum(coarse_high_in, coarse_low_in)}) - 6'sd1;
 
-  // Edge 0: the fine bits, static since the firing at 10.5, and the fifth decision
+  // Edge 0: the fine bits, static since the firing at 10.5
   logic signed [9:0] partial;
-  logic              fifth_q;
 
   always_ff @(posedge clk_fine or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+    if (!rst_sync_n)
       partial <= 10'sd0;
-      fifth_q <= 1'b0;
-    end else begin
+    else
       partial <= ($signed(10'(coarse_base)) <<< 3)
                + $signed({5'd0, digits_sum(fine_high_in, fine_low_in)});
-      fifth_q <= decision_in;
-    end
 
-  // Edge 1: DOUT and DVALID, clipped to 0..255
+  // Edge 1: DOUT and DVALID, clipped to 0..255, with the fifth decision (DECISION_Q)
   always_ff @(posedge clk_dout or negedge rst_sync_n)
     if (!rst_sync_n)
       dout <= 8'd0;
@@ -366,22 +433,7 @@ module sar_ctrl (
     else if (partial >= 10'sd255)
       dout <= 8'd255;
     else
-      dout <= partial[7:0] + {7'd0, fifth_q};
-
-endmodule
-
-
-// A late decision choosing between two values made ready before it. Synthesis keeps the
-// module, so the choice is the last gate before the register whatever the logic ahead.
-(* keep_hierarchy *)
-module sar_late_select (
-    input  wire logic       select,
-    input  wire logic [4:0] if_one,
-    input  wire logic [4:0] if_zero,
-    output logic      [4:0] chosen
-);
-
-  assign chosen = select ? if_one : if_zero;
+      dout <= partial[7:0] + {7'd0, decision_q};
 
 endmodule
 

@@ -40,6 +40,7 @@ module sar_ctrl_cosim (
       .fine_high     (pins_in[8:5]),
       .fine_low      (pins_in[4:1]),
       .fine_decision (pins_in[0]),
+      .clk_analog    (),
       .sample        (sample),
       .xfer          (xfer),
       .enc           (enc),
@@ -57,7 +58,8 @@ module sar_ctrl_cosim (
   );
 
   // TRIM_OUT equals TRIM and shares its bits, because the Icarus bridge carries at most
-  // 32 bits a port
+  // 32 bits a port. CLK_ANALOG is CLK itself here: the subcircuit bridges its tree's clock
+  // to the core beside this image (spice/sar_ctrl.spice)
   assign pins_out = {sample, xfer, enc, enf, cal, rst_coarse, rst_fine, sel_coarse, sel_fine,
                      trim, dout, dvalid, cal_done};
 

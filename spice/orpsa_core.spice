@@ -36,19 +36,19 @@ Cw_CLK CLK VSSA 25f
 Cw_VREF VREF VSSA 20f
 .ends orpsa_core
 
-* the hard block: core and controller
+* the hard block: core and controller; the core takes its clock from the controller's tree
 .subckt orpsa VINP VINN VREF VTRIM CLK RST_N TRIM_FORCE TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID CAL_DONE
-+ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDA VSSA VDDD VSSD params: tctl=1.5n
-XCORE VINP VINN VREF VTRIM CLK SAMPLE XFER ENC ENF CAL RSTC RSTF
++ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDA VSSA VDDD VSSD params: tctl=1.5n ttree=0
+XCORE VINP VINN VREF VTRIM CLKA SAMPLE XFER ENC ENF CAL RSTC RSTF
 + SELC3 SELC2 SELC1 SELC0 SELF3 SELF2 SELF1 SELF0 T4 T3 T2 T1 T0
 + CBH3 CBH2 CBH1 CBH0 CBL3 CBL2 CBL1 CBL0 FBH3 FBH2 FBH1 FBH0 FBL3 FBL2 FBL1 FBL0 CDEC FDEC
 + VDDA VSSA orpsa_core
 XCTRL CLK RST_N TRIM_FORCE TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + CBH3 CBH2 CBH1 CBH0 CBL3 CBL2 CBL1 CBL0 FBH3 FBH2 FBH1 FBH0 FBL3 FBL2 FBL1 FBL0 FDEC
-+ SAMPLE XFER ENC ENF CAL RSTC RSTF SELC3 SELC2 SELC1 SELC0 SELF3 SELF2 SELF1 SELF0
++ CLKA SAMPLE XFER ENC ENF CAL RSTC RSTF SELC3 SELC2 SELC1 SELC0 SELF3 SELF2 SELF1 SELF0
 + T4 T3 T2 T1 T0 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID CAL_DONE
-+ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDD sar_ctrl tctl={tctl}
++ TRIM_OUT4 TRIM_OUT3 TRIM_OUT2 TRIM_OUT1 TRIM_OUT0 VDDD sar_ctrl tctl={tctl} ttree={ttree}
 
 * estimated wire loads of the control nets
 Cw_SAMPLE SAMPLE VSSD 4f

@@ -34,7 +34,7 @@ proc smoke_run {} {
     return $found
 }
 
-test cosim-edges {every controller output lands 1.5 ns after its planned edge} -body {
+test cosim-edges {every controller output lands 1.5 ns after its planned edge of CLKA} -body {
     set found [smoke_run]
     set delays [dict filter $found key d_*]
     set wrong [dict filter $delays script {name value} {expr {$value < 1.45e-9 || $value > 1.6e-9}}]

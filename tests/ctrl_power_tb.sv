@@ -27,7 +27,7 @@ module ctrl_power_tb;
 
   sar_ctrl dut (
       .clk, .rst_n, .trim_in, .trim_force, .coarse_high, .coarse_low, .fine_high,
-      .fine_low, .fine_decision, .sample, .xfer, .enc, .enf, .cal, .rst_coarse, .rst_fine,
+      .fine_low, .fine_decision, .clk_analog(), .sample, .xfer, .enc, .enf, .cal, .rst_coarse, .rst_fine,
       .sel_coarse, .sel_fine, .trim, .dout, .dvalid, .cal_done, .trim_out
   );
 

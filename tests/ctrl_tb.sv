@@ -251,6 +251,7 @@ module ctrl_tb;
   int         pending_code = 0;
   logic [7:0] shown_dout = 8'd0;
   logic [4:0] trim_now = 5'd0;
+  logic [4:0] trim_shown = 5'd0;     // TRIM until edge 1, where it takes trim_now
   logic       done_now = 1'b0;
 
   // Action at a given cycle of the next frame: 1 force off, 2 force on, 3 load trim_in
@@ -315,8 +316,8 @@ module ctrl_tb;
         if (rst_fine !== e_rst_fine) bad[14] = 1'b1;
         if (sel_coarse !== e_selc)   bad[6] = 1'b1;
         if (sel_fine !== e_self)     bad[7] = 1'b1;
-        if (trim !== trim_now)       bad[8] = 1'b1;
-        if (trim_out !== trim_now)   bad[9] = 1'b1;
+        if (trim !== (k == 0 ? trim_shown : trim_now))     bad[8] = 1'b1;
+        if (trim_out !== (k == 0 ? trim_shown : trim_now)) bad[9] = 1'b1;
         if (dout !== dout_expected)  bad[10] = 1'b1;
         if (dvalid !== e_dvalid)     bad[11] = 1'b1;
         if (cal_done !== done_now)   bad[12] = 1'b1;
@@ -345,6 +346,7 @@ module ctrl_tb;
 
     if (after_conversion)
       shown_dout = 8'(pending_code);
+    trim_shown = trim_now;
     if (kind == CONVERT)
       pending_code = expected_code();
     previous_kind = kind;
@@ -384,6 +386,7 @@ module ctrl_tb;
     previous_kind = FRAME_NONE;
     shown_dout = 8'd0;
     trim_now = 5'd0;
+    trim_shown = 5'd0;
     done_now = 1'b0;
   endtask
 
@@ -614,6 +617,7 @@ module ctrl_tb;
     previous_kind = FRAME_NONE;
     shown_dout = 8'd0;
     trim_now = 5'd0;
+    trim_shown = 5'd0;
     offset_uv = -4000;
     calibrate();
     check(trim_now == 5'(ideal_trim(offset_uv)), $sformatf("trim %0d after reset", trim_now));

@@ -109,6 +109,8 @@ module logic_tb;
       cycles++;
     end
     check(cal_done === 1'b1, $sformatf("%s: CAL_DONE within twelve frames", when));
+    // TRIM takes the last search decision at edge 1, one edge after CAL_DONE rises
+    @(negedge clk);
   endtask
 
   task automatic check_trim(input string when, input bit in_range);

@@ -25,11 +25,16 @@ from a resistor-string DAC, and the controller searches its trim code after rese
                      |  ^ OUTC+-                    |  ^ OUTF+-
                    cmp_c                          fcmp = cmp_f (main + aux/4 pair, CAL short)
                      |                                   + trim_dac (res_high_po string, LVT tree)
- CLK --+-------------+----------------------------------+
-       +-- sar_ctrl.sv: SAMPLE XFER ENC ENF CAL RSTC RSTF SELC[3:0] SELF[3:0] TRIM[4:0]
-                        <- CBH/CBL[3:0] FBH/FBL[3:0] FDEC
-                        -> DOUT[7:0] DVALID CAL_DONE TRIM_OUT[4:0]
+                     +-------------+--------------------+-- CLK_ANALOG
+ CLK --- sar_ctrl.sv: CLK_ANALOG (a leaf of its clock tree)
+                      SAMPLE XFER ENC ENF CAL RSTC RSTF SELC[3:0] SELF[3:0] TRIM[4:0]
+                      <- CBH/CBL[3:0] FBH/FBL[3:0] FDEC
+                      -> DOUT[7:0] DVALID CAL_DONE TRIM_OUT[4:0]
 ```
+
+The analog core takes its clock from the controller: CLK_ANALOG is CLK through the controller's
+clock tree and an always-open clock gate at its registers' level, so every control settles a
+clock-to-output delay after the core's own edge, whatever the tree's latency.
 
 Each DAC bit is set directly by the comparator decision through a set-only latch, which the
 controller selects a cycle ahead. A latch can set only while its select is high and CLK is low, after
@@ -103,8 +108,8 @@ short) were caught. Every row at every corner, as that run printed it, is in
 | Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_hot, ff_hot | model; extracted fcmp | met |
 | Controller bench around the model (1395 checks) | 0 failures | 0 | | model and RTL | met |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
-| Controller flow, worst setup slack, slow and fast, 5 % derate | at least 0 | -1.538 ns | ss_n40C_1v60, outputs | routed | open |
-| Controller flow, worst hold slack | at least 0 | +0.117 ns | ff_n40C_1v95 | routed | met |
+| Controller flow, worst setup slack, slow and fast, 5 % derate | at least 0 | -1.538 ns; +0.138 ns on the next change (bench run, not CI) | ss_n40C_1v60, outputs | routed | met on the next change |
+| Controller flow, worst hold slack | at least 0 | +0.117 ns; +0.019 ns on the next change (bench run, not CI) | ff_n40C_1v95 | routed | met |
 | Controller flow, detailed routing violations | 0 | 0 | | routed | met |
 | fcmp: DRC, LVS, extraction, trim range at tt, ss_cold, ff_hot (`signoff/fcmp.toml`) | | | | extracted | SIGNOFF PASS |
 | fcmp area (reported) | none | 70,817 um2 | | layout | reported |
@@ -220,41 +225,69 @@ about 6 CPU-minutes on one thread.
 
 Corners: slow ss_n40C_1v60, which at 1.60 V is about 7 % slower than ss_100C_1v60 (a flip-flop and
 four gates take 1.28 against 1.20 ns), and fast ff_n40C_1v95; 5 % derate early and late on cells
-and nets; hold repaired with 0.1 ns of margin.
+and nets; setup repaired with 0.2 ns of margin and hold with 0.15 ns.
 
-The SDC counts every budget from CLK at the pin, because the comparators and CDAC drivers take CLK
-from it and the analog benches give the controller's outputs 1.5 ns after that edge:
+The analog core takes its clock from the controller: `clk_analog` is CLK through the tree and
+`gate_analog`, a clock gate held open, which TritonCTS places among the clock pins. TritonCTS pads
+such a gate, whose output drives only a port, to the registers' own arrival and buffer_ports puts a
+delay cell on the port, which left CLK_ANALOG 1.4 ns after the registers; `flow/post_cts.tcl`
+(POST_CTS_TCL) therefore clocks the gate from the net above a register leaf buffer, removes the
+padding and the port buffer, sizes the gate as dlclkp_4 for the 30 fF load, and then runs the
+timing repair that the CTS step skips. The three registers that time against the core's edges sit
+on CLK_ANALOG's own net: DECISION_Q, which takes the fine comparator's decision, and the two array
+resets. The SDC counts from a generated clock on CLK_ANALOG (one corner a session in the bench and
+in `flow/power.tcl`); the flow's own sessions, which hold both corners and where OpenSTA gives a
+generated clock the other corner's latency, count from the gate's output pin instead
+(`SAR_CTRL_FLOW`):
 
 | Ports | Budget | Reason |
 |---|---|---|
-| every output | settled 1.5 ns after the edge that launches it; XFER from both edges | R6 |
-| CBH/CBL, FBH/FBL | 1.6 ns after the falling edge of their firing, read 1.5 cycles later | comparator 1.2 ns and bit set 0.4 ns (§8); coarse firings 2.5-5.5 read at edge 7, fine firings 7.5-10.5 at edge 12 |
+| analog controls (SAMPLE, XFER, ENC, ENF, CAL, RSTC, RSTF, SELC, SELF, TRIM) | settled 1.5 ns after the CLK_ANALOG edge that launches them; XFER from both edges | R6 |
+| DOUT, DVALID, CAL_DONE, TRIM_OUT | settled 1.5 ns after the CLK_ANALOG edge | the chip's logic reads them with CLK_ANALOG or a tree balanced to its latency, as to a hard block's insertion delay; from CLK at the pin they would carry the tree's latency |
+| CBH/CBL, FBH/FBL | 1.6 ns after the CLK_ANALOG falling edge of their firing, read 1.5 cycles later | comparator 1.2 ns and bit set 0.4 ns (§8); coarse firings 2.5-5.5 read at edge 7, fine firings 7.5-10.5 at edge 12 |
 | CBH/CBL, FBH/FBL, earliest change | half a period plus 0.3 ns after that falling edge | the next change is the array reset, which RST_COARSE and RST_FINE hold at least 0.3 ns past their edge |
-| FDEC | 1.2 ns after the falling edge that fires the comparator, read at the next rising edge | comparator (§8) |
+| FDEC | 1.2 ns after the CLK_ANALOG falling edge that fires the comparator, registered at the next rising edge | comparator (§8) |
 | RST_N, TRIM_FORCE, TRIM_IN | one period from the pin, no hold | synchronised, or read only while TRIM_FORCE is high and reloaded each frame |
-| loads and drivers | 30 fF on each output, an inv_2 behind each input | the two array halves' input inverters and about 150 um of wire |
+| loads and drivers | 30 fF on each output, CLK_ANALOG too, an inv_2 behind each input | the two array halves' input inverters and about 150 um of wire |
 
-The bench `flow` printed `setup_slack_ns = -1.538`, `hold_slack_ns = 0.117` and
-`route_violations = 0` in the CI run above, as in the runs made while building it: setup -1.538 ns at ss_n40C_1v60 and +0.443 ns at ff_n40C_1v95, hold
-+0.219 and +0.117 ns. Every register-to-register path meets; what misses are the outputs. The tree
-puts the registers 1.18-1.43 ns after the pin at the slow corner, so the outputs settle 2.5-3.0 ns
-after their edge against 1.5 ns: ENC and ENF after CLK falls, and XFER 1.2 ns before the firing at
-7.5 against 1.5 ns (`doc/failures.md`, "Outputs late against CLK at the pin").
+`SIGNOFF_DIR=build/r11 bash flow/bench.sh` (the bench `flow` as CI runs it) printed
+`setup_slack_ns = 0.138`, `hold_slack_ns = 0.019` and `route_violations = 0` on this change: setup
++0.138 ns at ss_n40C_1v60 and +0.692 ns at ff_n40C_1v95, hold +0.342 and +0.019 ns. CLK_ANALOG
+leaves 1.83 ns after CLK at the slow corner and 0.65 ns at the fast one, and the registers clock
+1.39-2.03 and 0.50-0.72 ns after it. The tightest paths are the fine decision, 1.2 ns after the
+core's falling edge and registered at the next rising edge on CLK_ANALOG's own net, and the array
+resets, which must leave at least 0.3 ns after the core's edge (`doc/failures.md`, "Outputs late
+against CLK at the pin"). The transistor benches model the controller's clock beside its d_cosim
+image (`spice/sar_ctrl.spice`): CLK through an XSPICE delay `ttree` (0 by default, since it moves
+core and controller alike) into the image and into a 100 ps-edge bridge that drives the core's
+CLK, so `tctl` stays the delay from the core's clock to each output. With that wiring
+`signoff sim signoff/orpsa.toml convert --corner tt --samples 0 -j 1` printed `code_error_lsb = 0`
+and trim code 16 at tt, at 300 MHz and with `tctl` = 0.1 ns.
+
+The fifth fine decision of a search frame reaches TRIM at edge 1, not edge 0: it is registered at
+edge 0 with the two trims made ready for it, and the trim DAC has 6.5 cycles before the first
+firing. `signoff sim signoff/orpsa.toml fine_trim --corner ss_cold --samples 0` printed
+`aux_settle_mv = 0.1596` against 0.2 with the code stepped at edge 1 as the controller now does.
 
 `flow/power.sh` (`make controller-power`) runs the RTL in Icarus at 20 MS/s (`tests/ctrl_power_tb.sv`:
 reset, calibration, then 64 conversion frames of a near-Nyquist sine, recorded) and OpenSTA
 (`flow/power.tcl`) on the routed netlist and its parasitics at tt_025C_1v80, with the ports, every
-register and the clock gates annotated from the VCD. On the routed database of the bench run above
-it printed `controller_mw = 0.9144`: clock tree 0.313 mW, registers 0.414 mW, logic 0.188 mW,
-against the 0.45 mW budget (R8). The 32 registers on the ungated clock take about 11 uW each; the
-39 in the four gated groups clock once a frame or, for the trim group, only while calibrating.
+register and the clock gates annotated from the VCD. On the routed database of the CI run above
+it printed `controller_mw = 0.9144`. On that of this change (`bash flow/power.sh
+build/r11/flow/results/sky130hd/sar_ctrl/base`) it printed `controller_mw = 1.1644`: clock tree
+0.477 mW, registers 0.439 mW, logic 0.248 mW, against the 0.45 mW budget (R8). CLK_ANALOG's gate
+drives its 30 fF port every cycle (54 uW), the tree builder pads the ungated registers' branch with
+delay buffers to meet the gated groups, and 41 registers clock every cycle at about 11 uW each;
+the gated groups clock once a frame or, for the trim group, only while calibrating. The attempts
+so far are in `doc/failures.md`, "Controller power over its budget".
 
 The bench `power` (`benches/power.tcl`) adds the two: it runs `benches/power.sp` through the
 corner's header and netlist (three conversion frames, trim forced to code 16, a DC input near a
 quarter of full scale), then the flow and `flow/power.sh` on its own routed database, and prints
 the sum and its split. In the CI run above: VDDA 324 uW, VREF 58 uW, VTRIM 36 uW (analog
 0.417 mW) and the controller 0.914 mW (clock tree 0.313, registers 0.414, logic 0.188), 1.33 mW in
-all against 1.5 mW.
+all against 1.5 mW. With this change's controller (1.164 mW) the sum would be about 1.58 mW, over
+the limit; the bench has not been run on it.
 
 ## Crossings
 

@@ -35,7 +35,7 @@ residual after trim.
 6. **Calibration.** After RST_N rises, or when TRIM_FORCE falls, the controller runs one tracking
    frame and five search frames with CAL high: fcmp's inputs are shorted, the AUXN side of its
    auxiliary pair sits half a string pitch off the mid-tap, and trim bit 4 down to bit 0 is tried
-   from edge 0 of each frame (so the tree settles for 7.5 cycles) and kept or cleared on the
+   from edge 1 of each frame (so the tree settles for 6.5 cycles) and kept or cleared on the
    majority of five firings at 7.5 to 11.5, exactly as in a conversion. CAL_DONE then rises and
    conversion starts; TRIM_OUT shows the code in use. With TRIM_FORCE high the code on TRIM_IN is
    used and no search runs.
@@ -51,10 +51,11 @@ residual after trim.
                      |  ^ OUTC+-                    |  ^ OUTF+-
                    cmp_c                          fcmp = cmp_f (main + aux/4 pair, CAL short)
                      |                                   + trim_dac (res_high_po string, LVT tree)
- CLK --+-------------+----------------------------------+
-       +-- sar_ctrl.sv: SAMPLE XFER ENC ENF CAL RSTC RSTF SELC[3:0] SELF[3:0] TRIM[4:0]
-                        <- CBH/CBL[3:0] FBH/FBL[3:0] FDEC
-                        -> DOUT[7:0] DVALID CAL_DONE TRIM_OUT[4:0]
+                     +-------------+--------------------+-- CLK_ANALOG
+ CLK --- sar_ctrl.sv: CLK_ANALOG (a leaf of its clock tree)
+                      SAMPLE XFER ENC ENF CAL RSTC RSTF SELC[3:0] SELF[3:0] TRIM[4:0]
+                      <- CBH/CBL[3:0] FBH/FBL[3:0] FDEC
+                      -> DOUT[7:0] DVALID CAL_DONE TRIM_OUT[4:0]
 ```
 
 
@@ -106,11 +107,14 @@ cycle k of the frame.
 | Frames after RST_N rises (or TRIM_FORCE falls) | Calibration |
 |---|---|
 | frame 0 | tracking frame; CAL rises at edge 7 |
-| frames 1 to 5 | CAL high, SAMPLE and XFER low; trim bit 4 to 0 tried from edge 0; fcmp fires at 7.5 to 11.5; majority of five keeps or clears the bit; in frame 5 X tracks from edge 8 |
+| frames 1 to 5 | CAL high, SAMPLE and XFER low; trim bit 4 to 0 tried from edge 1 (TRIM takes the previous frame's fifth decision there); fcmp fires at 7.5 to 11.5; majority of five keeps or clears the bit; in frame 5 X tracks from edge 8 |
 | after frame 5 | CAL_DONE high, CAL low, conversion frames |
 
-The controller's outputs are bounded to 1.5 ns after their clock edge by the flow's SDC; the
-benches drive them through d_cosim with that delay.
+The analog core is clocked by CLK_ANALOG, CLK through the controller's clock tree at its registers'
+level, and the edges above are CLK_ANALOG's. The controller's outputs are bounded to 1.5 ns after
+its edge by the flow's SDC; the benches drive them through d_cosim with that delay after the
+core's clock, and the tree's latency from CLK (`ttree`) is 0 in them, since it moves core and
+controller alike.
 
 ## Figures
 

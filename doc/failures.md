@@ -117,18 +117,45 @@ trace after reset as before, and the synthesized netlists of both versions agree
 **Clock tree power.** With the stock tree of clkbuf_16 and a dummy load, the tree took 0.74 mW of
 the controller's 1.42 mW at tt. A tree of clkbuf_4 with no dummy load takes 0.31 mW.
 
-**Outputs late against CLK at the pin (open).** The comparators and CDAC drivers take CLK from the
+**Outputs late against CLK at the pin (closed).** The comparators and CDAC drivers took CLK from the
 pin, and the analog benches give the controller's outputs 1.5 ns after that edge (R6). The
-controller's tree puts its registers 1.2-1.4 ns after the pin at ss_n40C_1v60 (1.29 ns on average),
-and clock-to-output with the port buffer adds 1.1-1.4 ns, so the outputs settle 2.5-3.0 ns after
-their edge: ENC and ENF after CLK has fallen, where the comparators gate CLK-bar with them, and XFER
-opens 3.0 ns after 6.5, 1.2 ns before the firing at 7.5 against 1.5 ns. A tree without delay
-buffers brings the ungated registers to about 0.5 ns (ENC, ENF and the selects 1.9 ns after their
-edge) but leaves the gated groups at 1.5 ns and costs paths between them. Counted from the
-registers' mean clock arrival instead (CLK for the analog blocks taken from the controller's tree),
-every output meets, and the fifth fine decision, 1.2 ns after 11.5, misses TRIM's update at edge 0
-by 1.2 ns. Either the analog side takes CLK from the tree and TRIM changes one edge later, or the
-analog side accepts about 3 ns; not decided in this pass.
+controller's tree put its registers 1.2-1.4 ns after the pin at ss_n40C_1v60, and clock-to-output
+with the port buffer added 1.1-1.4 ns, so the outputs settled 2.5-3.0 ns after their edge
+(setup -1.538 ns). Over PVT the pin-to-output delay spans about 0.8-3.0 ns, wider than the
+[0, 1.5] ns window, so no tuning of a pin-referenced tree could meet it. Fix: the analog core
+takes its clock from the controller, CLK_ANALOG, CLK through the tree and an always-open clock
+gate (`gate_analog`) at the registers' leaf level, and the SDC counts the core's outputs and
+inputs from a generated clock on that port. Getting there took five more steps:
+1. TritonCTS takes a clock gate whose output drives only a port for a sink of zero insertion
+   delay and pads its clock pin to the registers' arrival (seven clkbuf_4), and buffer_ports put a
+   delay cell (clkdlybuf4s15_1, 0.74 ns) on the port: CLK_ANALOG came 1.4 ns after the registers
+   (setup -1.889 ns, hold -1.021 ns). `flow/post_cts.tcl` now clocks the gate from the net above a
+   register leaf buffer, removes the padding and the port buffer, and sizes the gate as dlclkp_4.
+2. In the flow's own sessions, which hold the slow and fast corners together, OpenSTA gave the
+   generated clock the other corner's latency (0.6 ns at the slow corner, 1.9 ns at the fast one);
+   the repair chased false misses on every output and resized 264 cells. The flow counts the same
+   budgets from the gate's output pin (`SAR_CTRL_FLOW`), 0.2 ns tighter for setup and 0.1 ns for
+   hold, since that reference takes the late latency where the generated clock takes the early one.
+3. FINE_DECISION has half a period from the core's falling edge, less the tree's duty-cycle
+   distortion (the falling edge arrives 0.3-0.4 ns later than the rising one at ss_n40C_1v60).
+   Captured in the gated groups, 0.2-0.5 ns ahead of CLK_ANALOG, it missed by 0.38 ns. DECISION_Q is
+   now one register on CLK_ANALOG's own net, in place of the search group's and the fine group's.
+4. The fifth decision, 1.2 ns after 11.5, cannot pass the selection into TRIM by edge 0: it is
+   registered at edge 0 and TRIM takes the code it picks at edge 1. The trim DAC then has 6.5 cycles
+   (27 ns) before the first firing; fine_trim's aux settling at ss_cold reads 0.160 mV against 0.2
+   (0.12 mV with the code at edge 0).
+5. Set flip-flops take 1.45-1.6 ns from clock to output at ss_n40C_1v60: the array resets are held
+   inverted, on CLK_ANALOG's net, where the 0.3 ns that they must hold past the edge takes no tree
+   skew, and the frame register keeps its binary code (synthesis had recoded it one-hot with a set
+   bit).
+The bench flow then printed setup +0.138 ns (ss_n40C_1v60; +0.692 ns at ff_n40C_1v95), hold
++0.019 ns (ff_n40C_1v95; +0.342 ns at the slow corner) and 0 routing violations. CLK_ANALOG leaves
+1.83 ns after CLK at the slow corner and 0.65 ns at the fast one; the registers clock 1.39-2.03 and
+0.50-0.72 ns after it. The converter at tt with the core on CLK_ANALOG (ttree = 0) read its ten codes
+exactly, also at 300 MHz and with the outputs 0.1 ns after their edge. Left open: the tree shortens
+CLK_ANALOG's low phase, in which the comparators regenerate, by 0.3-0.4 ns at ss_n40C_1v60, which
+the transistor benches (ttree = 0, ideal edges) do not see; and the controller's power rose (next
+note).
 
 **Routing time.** Pin access took 3 CPU-minutes in global routing and again in detailed routing,
 which now reuses the first. The flow takes about 6 CPU-minutes on one thread.
