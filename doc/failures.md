@@ -157,6 +157,30 @@ CLK_ANALOG's low phase, in which the comparators regenerate, by 0.3-0.4 ns at ss
 the transistor benches (ttree = 0, ideal edges) do not see; and the controller's power rose (next
 note).
 
+**Controller power over its budget (open).** R8 gives the controller 0.45 mW at tt. Measured with
+`flow/power.sh` (OpenSTA at tt_025C_1v80 on the routed netlist, activity from the 20 MS/s run):
+1. Before CLK_ANALOG (CI run of 3ceb9b5): 0.914 mW, clock tree 0.313, registers 0.414, logic
+   0.188. The 32 ungated registers take about 11 uW each with their share of the tree.
+2. With CLK_ANALOG at the leaf level (flow run of this change, before the last register moves):
+   1.089 mW, tree 0.457, registers 0.397, logic 0.235. gate_analog (dlclkp_4) drives the 30 fF
+   port at 240 MHz, 54 uW; the tree builder pads the ungated registers' branch with eight delay
+   buffers (13-24 uW each, about 0.12 mW) to meet the gated groups, whose gate and sub-tree sit in
+   front of their registers.
+3. The same tree with `-no_insertion_delay` (no padding): tree 0.314 mW, 0.967 mW in all, but
+   the gated groups' registers then clock about 1 ns after CLK_ANALOG and their outputs (TRIM,
+   TRIM_OUT, DOUT) miss by 1.07 ns. Not taken.
+4. This change as committed (bench flow's routed database): 1.164 mW, tree 0.477, registers
+   0.439, logic 0.248. Beyond attempt 2, eight registers on CLK_ANALOG's net clock every cycle
+   (DECISION_Q, the array resets and TRIM_OUT, which moved there for timing), and the search
+   group's enable and the cycle-6 flag for XFER are registered. With the analog part of the CI
+   run (0.417 mW) that is about 1.58 mW, over the locked 1.5 mW of the power row, which was not
+   rerun in this pass.
+Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
+calibration state, the synchronisers, and sixteen output registers of the analog controls that
+change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
+output registers of the seldom-changing controls (CAL, CAL_DONE, DVALID) in gated groups are the
+next steps; neither was built in this pass.
+
 **Routing time.** Pin access took 3 CPU-minutes in global routing and again in detailed routing,
 which now reuses the first. The flow takes about 6 CPU-minutes on one thread.
 
