@@ -394,7 +394,6 @@ module sar_ctrl (
       end
     end
 
-
   // TRIM_OUT, a copy of TRIM in registers on CLK_ANALOG's net: a copy on the search group's
   // clock would be merged with TRIM by synthesis, and TRIM's registers also drive logic
   always_ff @(posedge clk_analog or negedge rst_sync_n)
