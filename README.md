@@ -103,7 +103,7 @@ short) were caught. Every row at every corner, as that run printed it, is in
 | Track error after a 1.6 V step, 240 MHz | at most 1.56 mV | 0.27 mV | ss_hot | extracted fcmp | met (own row) |
 | Track error after a 1.6 V step, 300 MHz | at most 1.56 mV | 1.29 mV | ss_hot | extracted fcmp | met (own row) |
 | Input-referred noise, estimated from .noise | at most 2.0 mV | 0.61 mV | ss_hot | extracted fcmp | met |
-| Power at 20 MS/s, analog from transistors plus controller from OpenSTA | at most 1.5 mW | 1.33 mW (analog 0.42, controller 0.91) | tt | extracted fcmp; routed controller | met |
+| Power at 20 MS/s, analog from transistors plus controller from OpenSTA | at most 1.5 mW | 1.33 mW (analog 0.42, controller 0.91); 1.58 mW (controller 1.16) on the next change (bench run, not CI) | tt | extracted fcmp; routed controller | met; missed on the next change |
 | SNDR near Nyquist, -0.5 dBFS, 1024 samples, model (stretch 47 dB) | at least 44 dB | 48.42 dB | ss_hot | model | met, stretch met |
 | Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_hot, ff_hot | model; extracted fcmp | met |
 | Controller bench around the model (1395 checks) | 0 failures | 0 | | model and RTL | met |
@@ -286,8 +286,9 @@ corner's header and netlist (three conversion frames, trim forced to code 16, a 
 quarter of full scale), then the flow and `flow/power.sh` on its own routed database, and prints
 the sum and its split. In the CI run above: VDDA 324 uW, VREF 58 uW, VTRIM 36 uW (analog
 0.417 mW) and the controller 0.914 mW (clock tree 0.313, registers 0.414, logic 0.188), 1.33 mW in
-all against 1.5 mW. With this change's controller (1.164 mW) the sum would be about 1.58 mW, over
-the limit; the bench has not been run on it.
+all against 1.5 mW. On this change `signoff sim signoff/orpsa.toml power --corner tt -j 1` printed
+analog 0.4169 mW (VDDA 323.4 uW, VREF 57.5 uW, VTRIM 36 uW), controller 1.1644 mW and
+`total_mw = 1.5813`, over the limit.
 
 ## Crossings
 

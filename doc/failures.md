@@ -172,9 +172,9 @@ note).
 4. This change as committed (bench flow's routed database): 1.164 mW, tree 0.477, registers
    0.439, logic 0.248. Beyond attempt 2, eight registers on CLK_ANALOG's net clock every cycle
    (DECISION_Q, the array resets and TRIM_OUT, which moved there for timing), and the search
-   group's enable and the cycle-6 flag for XFER are registered. With the analog part of the CI
-   run (0.417 mW) that is about 1.58 mW, over the locked 1.5 mW of the power row, which was not
-   rerun in this pass.
+   group's enable and the cycle-6 flag for XFER are registered. The power bench at tt reads
+   1.5813 mW in all (analog 0.4169 mW), over the locked 1.5 mW of the power row, which this change
+   therefore misses.
 Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
 calibration state, the synchronisers, and sixteen output registers of the analog controls that
 change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
