@@ -63,9 +63,12 @@ bring the covering run and stands as a row of ``signoff/pending``.
      - Degrades margin, misses speed_25msps
      - Each DAC bit is set by the comparator decision directly, through a set-only latch that
        the controller selects a cycle ahead. The code is read from the same latches. XFER falls on
-       the falling edge 6.5, and the controller outputs are bounded to 1.5 ns.
+       the falling edge 6.5, and the controller outputs are bounded to 1.5 ns. The analog core
+       takes its clock, CLK_ANALOG, from a leaf of the controller's tree, and the output budgets
+       count from it (counted from CLK at the pin they could not fit: the pin-to-output delay
+       spans about 0.8-3.0 ns over PVT).
      - ``convert`` at ss_cold; ``speed_25msps``; bench ``flow``, OpenSTA with the output delays
-       (open: counted from CLK at the pin, the outputs settle 2.5-3.0 ns after their edge).
+       counted from a generated clock on CLK_ANALOG.
    * - R7
      - 200 pF on VREF lets the MSB step dip the reference by 2.1 mV and the static error sum
        exceeds 9.4 mV.
@@ -78,8 +81,8 @@ bring the covering run and stands as a row of ``signoff/pending``.
      - Degrades power margin
      - Register groups are clock-gated (trim and search after calibration, output once a frame,
        coarse and fine captures).
-     - ``power`` with OpenSTA on the routed controller (pending: the power bench;
-       ``flow/power.sh`` gives 0.91 mW at tt).
+     - ``power`` with OpenSTA on the routed controller; the controller's 0.45 mW budget is not
+       met (``signoff/pending``, row ``controller_flow``).
    * - R9
      - The sampled runs alone would take 120-180 CPU-minutes and CI 35-41 minutes.
      - Degrades CI time
