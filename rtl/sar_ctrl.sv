@@ -167,23 +167,30 @@ module sar_ctrl (
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       cycle         <= 4'd0;
-      frame         <= FRAME_IDLE;
-      cal_done      <= 1'b0;
       cal_pending   <= 1'b0;
-      converted     <= 1'b0;
     end else begin
       cycle         <= last_cycle ? 4'd0 : cycle + 4'd1;
       // A calibration waits for the end of the frame: after reset, or once TRIM_FORCE has
       // fallen (it falls at the synchroniser's output one cycle on)
       cal_pending   <= (last_cycle ? 1'b0 : cal_pending) || (force_sync[1] && !force_sync[0]);
-      if (last_cycle) begin
-        frame     <= frame_next;
-        converted <= in_convert;
-        if (force_on || (in_search && tried[0] && !cal_pending))
-          cal_done <= 1'b1;
-        else if (next_track)
-          cal_done <= 1'b0;
-      end
+    end
+
+  // The frame's kind and its flags change only at a frame's end: on the frame group's
+  // clock (clk_fine, which pulses at every last cycle)
+  logic clk_fine;
+
+  always_ff @(posedge clk_fine or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      frame     <= FRAME_IDLE;
+      cal_done  <= 1'b0;
+      converted <= 1'b0;
+    end else begin
+      frame     <= frame_next;
+      converted <= in_convert;
+      if (force_on || (in_search && tried[0] && !cal_pending))
+        cal_done <= 1'b1;
+      else if (next_track)
+        cal_done <= 1'b0;
     end
 
   // Output registers, loaded with the values of the cycle being entered. Within a frame
@@ -287,7 +294,7 @@ module sar_ctrl (
   assign xfer = xfer_rise && !xfer_closed;
 
   // Clock-gated groups. With TRIM_FORCE high, the trim group is loaded once a frame.
-  logic clk_search, clk_coarse, clk_fine, clk_dout;
+  logic clk_search, clk_coarse, clk_dout, clk_trim_out;
   logic search_enable, coarse_enable, fine_enable, dout_enable;
   logic trim_due;                    // edge 1 after a search group pulse at edge 0
   logic search_enable_q;
@@ -307,7 +314,9 @@ module sar_ctrl (
 
   assign search_enable = search_enable_q || (in_idle && force_on);
   assign coarse_enable = in_convert && (cycle == 4'd6);
-  assign fine_enable   = in_convert && last_cycle;
+  // the fine bits and the frame state, at every frame's end; PARTIAL, loaded also at the
+  // end of a calibration frame, is read only after a conversion frame (CONVERTED)
+  assign fine_enable   = last_cycle;
   assign dout_enable   = (cycle == 4'd0) && converted;
 
   sar_clock_gate gate_search (.clk(clk), .enable(search_enable), .gated_clk(clk_search));
@@ -394,12 +403,15 @@ module sar_ctrl (
       end
     end
 
-  // TRIM_OUT, a copy of TRIM in registers on CLK_ANALOG's net: a copy on the search group's
-  // clock would be merged with TRIM by synthesis, and TRIM's registers also drive logic
-  always_ff @(posedge clk_analog or negedge rst_sync_n)
+  // TRIM_OUT, a copy of TRIM in registers of its own (TRIM's also drive logic), on a gate
+  // that pulses only at the edges where TRIM loads; on the search group's clock synthesis
+  // would merge the two
+  sar_clock_gate gate_trim_out (.clk(clk), .enable(trim_due), .gated_clk(clk_trim_out));
+
+  always_ff @(posedge clk_trim_out or negedge rst_sync_n)
     if (!rst_sync_n)
       trim_out <= 5'b00000;
-    else if (trim_due)
+    else
       trim_out <= decision_q ? trim_one_q : trim_zero_q;
 
   // The merge in three steps. Edge 7: the coarse bits, static from edge 6 until the

@@ -190,6 +190,13 @@ note).
    group's enable and the cycle-6 flag for XFER are registered. The power bench at tt reads
    1.5813 mW in all (analog 0.4169 mW), over the locked 1.5 mW of the power row, which this change
    therefore misses.
+5. TRIM_OUT on a clock gate of its own (`gate_trim_out`, enabled by TRIM_DUE), which pulses only
+   at the edges where TRIM loads, in place of five registers with an enable on CLK_ANALOG's net;
+   the frame state (FRAME, CONVERTED, CAL_DONE), which changes only at a frame's end, moved to the
+   fine group, whose gate now pulses at every last cycle (PARTIAL, loaded also after a
+   calibration frame, is read only after a conversion): 1.0596 mW, tree 0.426, registers 0.358,
+   logic 0.275; bench-flow figures from this flow run: setup +0.010 ns (ss_n40C_1v60, the reset's
+   recovery at XFER's falling-edge register), hold +0.014 ns (ff_n40C_1v95), 0 violations. Taken.
 Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
 calibration state, the synchronisers, and sixteen output registers of the analog controls that
 change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
