@@ -286,8 +286,14 @@ build/r11/flow/results/sky130hd/sar_ctrl/base`) it printed `controller_mw = 1.16
 0.477 mW, registers 0.439 mW, logic 0.248 mW, against the 0.45 mW budget (R8). CLK_ANALOG's gate
 drives its 30 fF port every cycle (54 uW), the tree builder pads the ungated registers' branch with
 delay buffers to meet the gated groups, and 41 registers clock every cycle at about 11 uW each;
-the gated groups clock once a frame or, for the trim group, only while calibrating. The attempts
-so far are in `doc/failures.md`, "Controller power over its budget".
+the gated groups clock once a frame or, for the trim group, only while calibrating. Since then
+TRIM_OUT has its own clock gate, which pulses only where TRIM loads, and the frame state (FRAME,
+CONVERTED, CAL_DONE) sits on the fine group, whose gate pulses at every frame's end: on a flow run
+of that change (`bash flow/run.sh`, then `flow/sta.tcl` at each corner and `bash flow/power.sh`,
+not the bench) it printed `controller_mw = 1.0596` (clock tree 0.426, registers 0.358, logic
+0.275 mW), setup +0.010 ns at ss_n40C_1v60, hold +0.014 ns at ff_n40C_1v95 and 0 routing
+violations; with the 0.4169 mW analog part, about 1.48 mW in all (the bench `power` was not run
+on it). The attempts so far are in `doc/failures.md`, "Controller power over its budget".
 
 The bench `power` (`benches/power.tcl`) adds the two: it runs `benches/power.sp` through the
 corner's header and netlist (three conversion frames, trim forced to code 16, a DC input near a

@@ -197,6 +197,21 @@ note).
    calibration frame, is read only after a conversion): 1.0596 mW, tree 0.426, registers 0.358,
    logic 0.275; bench-flow figures from this flow run: setup +0.010 ns (ss_n40C_1v60, the reset's
    recovery at XFER's falling-edge register), hold +0.014 ns (ff_n40C_1v95), 0 violations. Taken.
+6. Besides, the reset synchroniser on a clock gate of its own that closes once its output is high
+   (enable: RST_SYNC_N inverted; RST_N clears both registers and so opens it), and DECISION_Q
+   without a reset (only the gated groups read it, and reset holds them): 1.0441 mW, tree 0.406,
+   registers 0.352, logic 0.287; setup -0.119 ns (ss_n40C_1v60: CAL_PENDING into the search
+   group's TRIED, whose registers now clock 0.48 ns ahead), hold +0.018 ns, 0 violations. Not
+   taken: the setup row misses.
+7. Besides, the cycle counter in a twelve-state Gray code (12 register toggles a frame in place of
+   22; CYCLE[0] and CYCLE[1] had fed about 60 uW of buffers and decoding gates): 0.9596 mW, tree
+   0.415, registers 0.342, logic 0.203; setup -0.029 ns (the fine bits into PARTIAL through the
+   adder, a path that this change leaves as it was), hold +0.023 ns, 0 violations. Not taken: the
+   setup row misses. The same with the Gray counter and without the reset gate stopped in the
+   detailed router ("Guide is not connected to design for net clk", an antenna diode on CLK).
+   With all three and the flow's setup margin at 0.3 ns in place of 0.2: 0.9912 mW, setup
+   -0.292 ns (the same fine bits into PARTIAL; the fine group's registers clocked 0.3 ns earlier),
+   hold +0.048 ns, 0 violations. Not taken.
 Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
 calibration state, the synchronisers, and sixteen output registers of the analog controls that
 change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
