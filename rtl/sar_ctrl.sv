@@ -56,8 +56,6 @@ module sar_ctrl (
     FRAME_CAL_SEARCH
   } frame_t;
 
-  localparam logic [3:0] LAST_CYCLE = 4'd11;
-
   // An input that is neither 0 nor 1 (X or Z from the bridge) reads as 0
   function automatic logic known_one(input logic value);
     if (value)
@@ -126,8 +124,47 @@ module sar_ctrl (
   assign fine_low_in    = known_ones4(fine_low);
   assign decision_in    = known_one(fine_decision);
 
-  // Frame sequencing
+  // Frame sequencing. The cycle counter steps in a twelve-state Gray code, one register
+  // toggling a cycle in place of 22 a frame in binary; CYCLE is its index.
+  function automatic logic [3:0] gray_index(input logic [3:0] code);
+    case (code)
+      4'b0000: gray_index = 4'd0;
+      4'b0001: gray_index = 4'd1;
+      4'b0011: gray_index = 4'd2;
+      4'b0010: gray_index = 4'd3;
+      4'b0110: gray_index = 4'd4;
+      4'b0111: gray_index = 4'd5;
+      4'b1111: gray_index = 4'd6;
+      4'b1110: gray_index = 4'd7;
+      4'b1010: gray_index = 4'd8;
+      4'b1011: gray_index = 4'd9;
+      4'b1001: gray_index = 4'd10;
+      4'b1000: gray_index = 4'd11;
+      default: gray_index = 4'bxxxx;
+    endcase
+  endfunction
+
+  function automatic logic [3:0] gray_next(input logic [3:0] code);
+    case (code)
+      4'b0000: gray_next = 4'b0001;
+      4'b0001: gray_next = 4'b0011;
+      4'b0011: gray_next = 4'b0010;
+      4'b0010: gray_next = 4'b0110;
+      4'b0110: gray_next = 4'b0111;
+      4'b0111: gray_next = 4'b1111;
+      4'b1111: gray_next = 4'b1110;
+      4'b1110: gray_next = 4'b1010;
+      4'b1010: gray_next = 4'b1011;
+      4'b1011: gray_next = 4'b1001;
+      4'b1001: gray_next = 4'b1000;
+      default: gray_next = 4'bxxxx;
+    endcase
+  endfunction
+
+  logic [3:0] cycle_code;
   logic [3:0] cycle;
+
+  assign cycle = gray_index(cycle_code);
   // kept in its binary code: a one-hot recoding makes the idle state's bit a set
   // flip-flop, 1.6 ns from clock to output at ss_n40C_1v60
   (* fsm_encoding = "none" *) frame_t frame;
@@ -140,7 +177,7 @@ module sar_ctrl (
   logic [4:0] tried;                 // one-hot: the trim bit under test
 
   // Reset leaves the idle frame, whose one cycle is a last cycle
-  assign last_cycle    = (cycle == LAST_CYCLE) || in_idle;
+  assign last_cycle    = (cycle_code == 4'b1000) || in_idle;
   assign in_convert    = (frame == FRAME_CONVERT);
   assign in_track      = (frame == FRAME_CAL_TRACK);
   assign in_search     = (frame == FRAME_CAL_SEARCH);
@@ -166,10 +203,10 @@ module sar_ctrl (
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      cycle         <= 4'd0;
+      cycle_code    <= 4'b0000;
       cal_pending   <= 1'b0;
     end else begin
-      cycle         <= last_cycle ? 4'd0 : cycle + 4'd1;
+      cycle_code    <= last_cycle ? 4'b0000 : gray_next(cycle_code);
       // A calibration waits for the end of the frame: after reset, or once TRIM_FORCE has
       // fallen (it falls at the synchroniser's output one cycle on)
       cal_pending   <= (last_cycle ? 1'b0 : cal_pending) || (force_sync[1] && !force_sync[0]);

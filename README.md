@@ -292,8 +292,12 @@ CONVERTED, CAL_DONE) sits on the fine group, whose gate pulses at every frame's 
 of that change (`bash flow/run.sh`, then `flow/sta.tcl` at each corner and `bash flow/power.sh`,
 not the bench) it printed `controller_mw = 1.0596` (clock tree 0.426, registers 0.358, logic
 0.275 mW), setup +0.010 ns at ss_n40C_1v60, hold +0.014 ns at ff_n40C_1v95 and 0 routing
-violations; with the 0.4169 mW analog part, about 1.48 mW in all (the bench `power` was not run
-on it). The attempts so far are in `doc/failures.md`, "Controller power over its budget".
+violations. The cycle counter now steps in a twelve-state Gray code (12 register toggles a frame
+in place of 22, and far less switching in the decoding behind it): on a flow run of that change
+the same scripts printed `controller_mw = 0.9605` (clock tree 0.387, registers 0.356, logic
+0.218 mW), setup +0.038 ns, hold +0.022 ns and 0 routing violations; with the 0.4169 mW analog
+part about 1.38 mW in all. The attempts so far are in `doc/failures.md`, "Controller power over
+its budget".
 
 The bench `power` (`benches/power.tcl`) adds the two: it runs `benches/power.sp` through the
 corner's header and netlist (three conversion frames, trim forced to code 16, a DC input near a

@@ -172,7 +172,7 @@ CLK_ANALOG's low phase, in which the comparators regenerate, by 0.3-0.4 ns at ss
 the transistor benches (ttree = 0, ideal edges) do not see; and the controller's power rose (next
 note).
 
-**Controller power over its budget (open).** R8 gives the controller 0.45 mW at tt. Measured with
+**Controller power over its budget (open against R8's 0.45 mW).** R8 gives the controller 0.45 mW at tt. Measured with
 `flow/power.sh` (OpenSTA at tt_025C_1v80 on the routed netlist, activity from the 20 MS/s run):
 1. Before CLK_ANALOG (CI run of 3ceb9b5): 0.914 mW, clock tree 0.313, registers 0.414, logic
    0.188. The 32 ungated registers take about 11 uW each with their share of the tree.
@@ -212,6 +212,10 @@ note).
    With all three and the flow's setup margin at 0.3 ns in place of 0.2: 0.9912 mW, setup
    -0.292 ns (the same fine bits into PARTIAL; the fine group's registers clocked 0.3 ns earlier),
    hold +0.048 ns, 0 violations. Not taken.
+8. The Gray cycle counter alone on change 5 (no reset gate, DECISION_Q as it was): 0.9605 mW, tree
+   0.387, registers 0.356, logic 0.218; setup +0.038 ns (ss_n40C_1v60), hold +0.022 ns
+   (ff_n40C_1v95), 0 violations (flow run, `flow/sta.tcl` at each corner, `flow/power.sh`). Taken:
+   the controller is under 1.05 mW, still twice R8's 0.45 mW.
 Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
 calibration state, the synchronisers, and sixteen output registers of the analog controls that
 change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
