@@ -172,7 +172,7 @@ CLK_ANALOG's low phase, in which the comparators regenerate, by 0.3-0.4 ns at ss
 the transistor benches (ttree = 0, ideal edges) do not see; and the controller's power rose (next
 note).
 
-**Controller power over its budget (open).** R8 gives the controller 0.45 mW at tt. Measured with
+**Controller power over its budget (open against R8's 0.45 mW).** R8 gives the controller 0.45 mW at tt. Measured with
 `flow/power.sh` (OpenSTA at tt_025C_1v80 on the routed netlist, activity from the 20 MS/s run):
 1. Before CLK_ANALOG (CI run of 3ceb9b5): 0.914 mW, clock tree 0.313, registers 0.414, logic
    0.188. The 32 ungated registers take about 11 uW each with their share of the tree.
@@ -190,6 +190,32 @@ note).
    group's enable and the cycle-6 flag for XFER are registered. The power bench at tt reads
    1.5813 mW in all (analog 0.4169 mW), over the locked 1.5 mW of the power row, which this change
    therefore misses.
+5. TRIM_OUT on a clock gate of its own (`gate_trim_out`, enabled by TRIM_DUE), which pulses only
+   at the edges where TRIM loads, in place of five registers with an enable on CLK_ANALOG's net;
+   the frame state (FRAME, CONVERTED, CAL_DONE), which changes only at a frame's end, moved to the
+   fine group, whose gate now pulses at every last cycle (PARTIAL, loaded also after a
+   calibration frame, is read only after a conversion): 1.0596 mW, tree 0.426, registers 0.358,
+   logic 0.275; bench-flow figures from this flow run: setup +0.010 ns (ss_n40C_1v60, the reset's
+   recovery at XFER's falling-edge register), hold +0.014 ns (ff_n40C_1v95), 0 violations. Taken.
+6. Besides, the reset synchroniser on a clock gate of its own that closes once its output is high
+   (enable: RST_SYNC_N inverted; RST_N clears both registers and so opens it), and DECISION_Q
+   without a reset (only the gated groups read it, and reset holds them): 1.0441 mW, tree 0.406,
+   registers 0.352, logic 0.287; setup -0.119 ns (ss_n40C_1v60: CAL_PENDING into the search
+   group's TRIED, whose registers now clock 0.48 ns ahead), hold +0.018 ns, 0 violations. Not
+   taken: the setup row misses.
+7. Besides, the cycle counter in a twelve-state Gray code (12 register toggles a frame in place of
+   22; CYCLE[0] and CYCLE[1] had fed about 60 uW of buffers and decoding gates): 0.9596 mW, tree
+   0.415, registers 0.342, logic 0.203; setup -0.029 ns (the fine bits into PARTIAL through the
+   adder, a path that this change leaves as it was), hold +0.023 ns, 0 violations. Not taken: the
+   setup row misses. The same with the Gray counter and without the reset gate stopped in the
+   detailed router ("Guide is not connected to design for net clk", an antenna diode on CLK).
+   With all three and the flow's setup margin at 0.3 ns in place of 0.2: 0.9912 mW, setup
+   -0.292 ns (the same fine bits into PARTIAL; the fine group's registers clocked 0.3 ns earlier),
+   hold +0.048 ns, 0 violations. Not taken.
+8. The Gray cycle counter alone on change 5 (no reset gate, DECISION_Q as it was): 0.9605 mW, tree
+   0.387, registers 0.356, logic 0.218; setup +0.038 ns (ss_n40C_1v60), hold +0.022 ns
+   (ff_n40C_1v95), 0 violations (flow run, `flow/sta.tcl` at each corner, `flow/power.sh`). Taken:
+   the controller is under 1.05 mW, still twice R8's 0.45 mW.
 Halving the figure needs about half the ungated registers: the twelve-cycle counter, the frame and
 calibration state, the synchronisers, and sixteen output registers of the analog controls that
 change on most edges of a frame. A one-hot select shared by the coarse and fine phases and the
