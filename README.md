@@ -68,19 +68,17 @@ input never reaches Y during calibration.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` (`make check`) on commit 3ceb9b5, in a fresh
+The figures below come from one run of `bash .ci/run` (`make check`) on commit 6ddb0ad, in a fresh
 clone with `../shared` beside it and an empty HOME: `signoff run` on every configuration, every
 bench at tt, ss_cold, ss_hot and ff_hot, with 30 fixed-seed mismatch samples where a row asks for
 them. fcmp, the fine comparator with its trim DAC, is drawn: every bench that holds it simulates
 its extracted netlist (capacitance only). The other blocks are hand-drawn xschem schematics with
-estimated wire loads. `signoff/fcmp.toml` ended SIGNOFF PASS. `signoff/orpsa.toml` ended SIGNOFF
-FAIL in that run, for one reason only: `signoff/pending` still held the row `orpsa:spec:power`,
-which the run met (1.33 mW), and sign-off fails a pending row under which nothing fails. The
-next commit removes that row and changes no bench, netlist or limit; no whole CI run was made on
-it. Every other row not met stands on `signoff/pending`, and the four planted faults (aux gates
-swapped, trim search keeping the wrong decision, mid-tap wired to tap 15, coarse MSB one C_uc
-short) were caught. Every row at every corner, as that run printed it, is in
-`doc/corner_table.md`; the datasheet is `doc/datasheet.md`.
+estimated wire loads. The run exited 0: `signoff/fcmp.toml` ended SIGNOFF PASS, and
+`signoff/orpsa.toml` ended SIGNOFF OPEN, open only on the own row converter_gain, which stands on
+`signoff/pending` with the other items not met. The four planted faults (aux gates swapped, trim
+search keeping the wrong decision, mid-tap wired to tap 15, coarse MSB one C_uc short) were
+caught. Every row at every corner, as that run printed it, is in `doc/corner_table.md`; the
+datasheet is `doc/datasheet.md`.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -93,7 +91,7 @@ short) were caught. Every row at every corner, as that run printed it, is in
 | Fine offset after trim, 10 mV below the common mode, 30 samples | at most 3.1 mV | 2.27 mV | ss_cold sample 18 | extracted | met (own row) |
 | Fine offset before trim, 30 samples (reported) | none | 18.6 mV | | extracted | reported |
 | Trim range, each end | at least 40 mV | 43.2 mV | ff_hot | extracted | met |
-| Aux-gate settling error at the first firing | at most 0.2 mV | 0.12 mV | ss_cold | extracted | met (own row) |
+| Aux-gate settling error at the first firing | at most 0.2 mV | 0.16 mV | ss_cold | extracted | met (own row) |
 | Fine comparator, near-trip firings raising both outputs | 0 | 0 | ss_cold | extracted | met (own row) |
 | Coarse offset, 30 samples | at most 25 mV | 7.4 mV | tt, ss_cold, ss_hot | schematic | met |
 | Coarse comparator, near-trip firings raising both outputs | 0 | 0 | ss_cold | schematic | met (own row) |
@@ -103,13 +101,13 @@ short) were caught. Every row at every corner, as that run printed it, is in
 | Track error after a 1.6 V step, 240 MHz | at most 1.56 mV | 0.27 mV | ss_hot | extracted fcmp | met (own row) |
 | Track error after a 1.6 V step, 300 MHz | at most 1.56 mV | 1.29 mV | ss_hot | extracted fcmp | met (own row) |
 | Input-referred noise, estimated from .noise | at most 2.0 mV | 0.61 mV | ss_hot | extracted fcmp | met |
-| Power at 20 MS/s, analog from transistors plus controller from OpenSTA | at most 1.5 mW | 1.33 mW (analog 0.42, controller 0.91); 1.58 mW (controller 1.16) on the next change (bench run, not CI) | tt | extracted fcmp; routed controller | met; missed on the next change |
-| SNDR near Nyquist, -0.5 dBFS, 1024 samples, model (stretch 47 dB) | at least 44 dB | 48.42 dB | ss_hot | model | met, stretch met |
-| Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_hot, ff_hot | model; extracted fcmp | met |
+| Power at 20 MS/s, analog from transistors plus controller from OpenSTA | at most 1.5 mW | 1.377 mW (analog 0.417, controller 0.961) | tt | extracted fcmp; routed controller | met |
+| SNDR near Nyquist, -0.5 dBFS, 1024 samples, model (stretch 47 dB) | at least 44 dB | 48.46 dB | ss_hot | model | met, stretch met |
+| Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_cold, ss_hot, ff_hot | model; extracted fcmp | met |
 | Controller bench around the model (1395 checks) | 0 failures | 0 | | model and RTL | met |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | RTL | met |
-| Controller flow, worst setup slack, slow and fast, 5 % derate | at least 0 | -1.538 ns; +0.138 ns on the next change (bench run, not CI) | ss_n40C_1v60, outputs | routed | met on the next change |
-| Controller flow, worst hold slack | at least 0 | +0.117 ns; +0.019 ns on the next change (bench run, not CI) | ff_n40C_1v95 | routed | met |
+| Controller flow, worst setup slack, slow and fast, 5 % derate, from CLK_ANALOG | at least 0 | +0.038 ns | ss_n40C_1v60 | routed | met |
+| Controller flow, worst hold slack | at least 0 | +0.022 ns | ff_n40C_1v95 | routed | met |
 | Controller flow, detailed routing violations | 0 | 0 | | routed | met |
 | fcmp: DRC, LVS, extraction, trim range at tt, ss_cold, ff_hot (`signoff/fcmp.toml`) | | | | extracted | SIGNOFF PASS |
 | fcmp area (reported) | none | 70,817 um2 | | layout | reported |
@@ -169,14 +167,14 @@ difference as `agree_lsb`. In the CI run of the results above:
 
 | Corner | SNDR | SFDR | ENOB | Trim code found | agree_lsb |
 |---|---|---|---|---|---|
-| tt | 48.86 dB | 66.5 dB | 7.82 | 16 | 0 |
-| ss_cold | 48.78 dB | 66.4 dB | 7.81 | 16 | 0 |
-| ss_hot | 48.42 dB | 64.0 dB | 7.75 | 16 | 1 |
-| ff_hot | 48.83 dB | 66.3 dB | 7.82 | 17 | 1 |
+| tt | 48.96 dB | 65.6 dB | 7.84 | 16 | 0 |
+| ss_cold | 48.75 dB | 64.1 dB | 7.81 | 16 | 1 |
+| ss_hot | 48.46 dB | 62.9 dB | 7.76 | 16 | 1 |
+| ff_hot | 48.77 dB | 66.9 dB | 7.81 | 17 | 1 |
 
-The model reads the transistors' ten codes exactly at tt and ss_cold; at ss_hot it reads 4, 126
-and 200 where the transistors read 3, 127 and 199, and at ff_hot 231 and 252 where they read 232
-and 253.
+The model reads the transistors' ten codes exactly at tt; at ss_cold it reads 3 where the
+transistors read 4, at ss_hot 126 where they read 127, and at ff_hot 95, 231 and 252 where they
+read 94, 232 and 253.
 
 `make sndr-transistors` ran once, at commit 2ecc177. The assembly, with the extracted fcmp,
 converted 64 samples of a 9.69 MHz sine at ss_cold and ss_hot (163 CPU-minutes for the two,
@@ -195,20 +193,21 @@ a time (outside CI):
 | Sampling and transfer kT/C | 49.53 dB | 0.0002 LSB² |
 | Comparator noise | 49.15 dB | 0.0075 LSB² |
 | Residual offset after trim | 49.39 dB | 0.0027 LSB² |
-| Transfer error (S1 pedestal, S2 gain and offset) | 49.37 dB | 0.0032 LSB² |
-| DAC weights | 48.84 dB | 0.0140 LSB² |
+| Transfer error (S1 pedestal, S2 gain and offset) | 49.37 dB | 0.0031 LSB² |
+| DAC weights | 48.94 dB | 0.0120 LSB² |
 | Track settling and charge sharing | 49.51 dB | 0.0005 LSB² |
-| All | 48.42 dB | 0.0236 LSB² |
+| All | 48.46 dB | 0.0228 LSB² |
 
-The sources' shares do not add up to the whole, since gain errors partly cancel. The arrays run
-holds both comparators idle, and its fine steps come out about 1 % large against the coarse ones;
-the cdac bench, which fires them as in a conversion, reads them about 1 % smaller, so the DAC
-share is likely pessimistic. An offset shows in the budget only through clipping, since the
-spectrum leaves out DC.
+The sources' shares do not add up to the whole, since gain errors partly cancel. The DAC weights
+take the largest share: the arrays run fires the fine comparator through each fine phase, as in a
+conversion, and the coarse MSB's measured weight leaves a step at code 127/128. An offset shows in
+the budget only through clipping, since the spectrum leaves out DC. These figures are from
+`make budget` at commit 6ddb0ad.
 
 `make datasheet-records` runs the model's sine and a slow ramp of 8192 conversions at ss_hot and
-draws the spectrum and the ramp-histogram DNL and INL (`doc/spectrum.png`, `doc/linearity.png`):
-SNDR 48.42 dB, SFDR 64.0 dB, DNL -0.65/+0.17 LSB, INL -0.41/+0.31 LSB, no missing code. The
+draws the spectrum and the ramp-histogram DNL and INL (`doc/spectrum.png`, `doc/linearity.png`);
+at commit 6ddb0ad: SNDR 48.46 dB, SFDR 62.9 dB, DNL -0.62/+0.20 LSB, INL -0.40/+0.33 LSB, no
+missing code. The
 datasheet is `doc/datasheet.md`.
 
 ## Layout
@@ -258,55 +257,44 @@ generated clock the other corner's latency, count from the gate's output pin ins
 | RST_N, TRIM_FORCE, TRIM_IN | one period from the pin, no hold | synchronised, or read only while TRIM_FORCE is high and reloaded each frame |
 | loads and drivers | 30 fF on each output, CLK_ANALOG too, an inv_2 behind each input | the two array halves' input inverters and about 150 um of wire |
 
-`SIGNOFF_DIR=build/r11 bash flow/bench.sh` (the bench `flow` as CI runs it) printed
-`setup_slack_ns = 0.138`, `hold_slack_ns = 0.019` and `route_violations = 0` on this change: setup
-+0.138 ns at ss_n40C_1v60 and +0.692 ns at ff_n40C_1v95, hold +0.342 and +0.019 ns. CLK_ANALOG
-leaves 1.83 ns after CLK at the slow corner and 0.65 ns at the fast one, and the registers clock
-1.39-2.03 and 0.50-0.72 ns after it. The tightest paths are the fine decision, 1.2 ns after the
-core's falling edge and registered at the next rising edge on CLK_ANALOG's own net, and the array
-resets, which must leave at least 0.3 ns after the core's edge (`doc/failures.md`, "Outputs late
-against CLK at the pin"). The transistor benches model the controller's clock beside its d_cosim
-image (`spice/sar_ctrl.spice`): CLK through an XSPICE delay `ttree` (0 by default, since it moves
-core and controller alike) into the image and into a 100 ps-edge bridge that drives the core's
-CLK, so `tctl` stays the delay from the core's clock to each output. With that wiring
-`signoff sim signoff/orpsa.toml convert --corner tt --samples 0 -j 1` printed `code_error_lsb = 0`
-and trim code 16 at tt, at 300 MHz and with `tctl` = 0.1 ns.
+In the CI run above the bench `flow` printed `setup_slack_ns = 0.038` (ss_n40C_1v60),
+`hold_slack_ns = 0.022` (ff_n40C_1v95) and `route_violations = 0`. On the first routed database
+with CLK_ANALOG (a bench run before the power cuts below) CLK_ANALOG left 1.83 ns after CLK at the
+slow corner and 0.65 ns at the fast one, and the registers clocked 1.39-2.03 and 0.50-0.72 ns
+after it. The tightest paths are the fine decision, 1.2 ns after the core's falling edge and
+registered at the next rising edge on CLK_ANALOG's own net, the fine bits into the partial code
+through the adder, and the array resets, which must leave at least 0.3 ns after the core's edge
+(`doc/failures.md`, "Outputs late against CLK at the pin"). The setup margin is thin: it moved by
+a few tenths of a nanosecond between placements of changed designs. The transistor benches model
+the controller's clock beside its d_cosim image (`spice/sar_ctrl.spice`): CLK through an XSPICE
+delay `ttree` (0 by default, since it moves core and controller alike) into the image and into a
+100 ps-edge bridge that drives the core's CLK, so `tctl` stays the delay from the core's clock to
+each output. They do not see that the tree shortens CLK_ANALOG's low phase, in which the
+comparators regenerate, by 0.3-0.4 ns at ss_n40C_1v60.
 
 The fifth fine decision of a search frame reaches TRIM at edge 1, not edge 0: it is registered at
 edge 0 with the two trims made ready for it, and the trim DAC has 6.5 cycles before the first
-firing. `signoff sim signoff/orpsa.toml fine_trim --corner ss_cold --samples 0` printed
-`aux_settle_mv = 0.1596` against 0.2 with the code stepped at edge 1 as the controller now does.
+firing. fine_trim steps the code at edge 1 as the controller does; its aux settling error at
+ss_cold is 0.16 mV against 0.2 (0.12 mV with the code at edge 0).
 
 `flow/power.sh` (`make controller-power`) runs the RTL in Icarus at 20 MS/s (`tests/ctrl_power_tb.sv`:
 reset, calibration, then 64 conversion frames of a near-Nyquist sine, recorded) and OpenSTA
 (`flow/power.tcl`) on the routed netlist and its parasitics at tt_025C_1v80, with the ports, every
-register and the clock gates annotated from the VCD. On the routed database of the CI run above
-it printed `controller_mw = 0.9144`. On that of this change (`bash flow/power.sh
-build/r11/flow/results/sky130hd/sar_ctrl/base`) it printed `controller_mw = 1.1644`: clock tree
-0.477 mW, registers 0.439 mW, logic 0.248 mW, against the 0.45 mW budget (R8). CLK_ANALOG's gate
-drives its 30 fF port every cycle (54 uW), the tree builder pads the ungated registers' branch with
-delay buffers to meet the gated groups, and 41 registers clock every cycle at about 11 uW each;
-the gated groups clock once a frame or, for the trim group, only while calibrating. Since then
-TRIM_OUT has its own clock gate, which pulses only where TRIM loads, and the frame state (FRAME,
-CONVERTED, CAL_DONE) sits on the fine group, whose gate pulses at every frame's end: on a flow run
-of that change (`bash flow/run.sh`, then `flow/sta.tcl` at each corner and `bash flow/power.sh`,
-not the bench) it printed `controller_mw = 1.0596` (clock tree 0.426, registers 0.358, logic
-0.275 mW), setup +0.010 ns at ss_n40C_1v60, hold +0.014 ns at ff_n40C_1v95 and 0 routing
-violations. The cycle counter now steps in a twelve-state Gray code (12 register toggles a frame
-in place of 22, and far less switching in the decoding behind it): on a flow run of that change
-the same scripts printed `controller_mw = 0.9605` (clock tree 0.387, registers 0.356, logic
-0.218 mW), setup +0.038 ns, hold +0.022 ns and 0 routing violations; with the 0.4169 mW analog
-part about 1.38 mW in all. The attempts so far are in `doc/failures.md`, "Controller power over
-its budget".
+register and the clock gates annotated from the VCD. CLK_ANALOG took the controller from 0.914 to
+1.164 mW (its gate drives the 30 fF port every cycle, the tree builder pads the ungated branch,
+and seven registers moved to ungated nets). Three cuts brought it to 0.9605 mW: TRIM_OUT on a
+clock gate of its own that pulses only where TRIM loads; the frame state (FRAME, CONVERTED,
+CAL_DONE) on the fine group, whose gate pulses at every frame's end; and the cycle counter in a
+twelve-state Gray code (12 register toggles a frame in place of 22, and less switching in the
+decoding behind it). That is still about twice the architecture's 0.45 mW (R8, on
+`signoff/pending`); the attempts are in `doc/failures.md`, "Controller power over its budget".
 
 The bench `power` (`benches/power.tcl`) adds the two: it runs `benches/power.sp` through the
 corner's header and netlist (three conversion frames, trim forced to code 16, a DC input near a
 quarter of full scale), then the flow and `flow/power.sh` on its own routed database, and prints
-the sum and its split. In the CI run above: VDDA 324 uW, VREF 58 uW, VTRIM 36 uW (analog
-0.417 mW) and the controller 0.914 mW (clock tree 0.313, registers 0.414, logic 0.188), 1.33 mW in
-all against 1.5 mW. On this change `signoff sim signoff/orpsa.toml power --corner tt -j 1` printed
-analog 0.4169 mW (VDDA 323.4 uW, VREF 57.5 uW, VTRIM 36 uW), controller 1.1644 mW and
-`total_mw = 1.5813`, over the limit.
+the sum and its split. In the CI run above: VDDA 323.4 uW, VREF 57.5 uW, VTRIM 36.0 uW (analog
+0.4169 mW) and the controller 0.9605 mW (clock tree 0.3865, registers 0.3556, logic 0.2184),
+`total_mw = 1.3774` against 1.5 mW.
 
 ## Crossings
 
@@ -319,30 +307,31 @@ bench's step ratio missed 0.5 % at slow-cold with 1.98 V (0.60 %), and the gain 
 
 ## CI time
 
-The run above took 1:08:39 (wall) and 361 CPU-minutes in all (user and system time of
+The run above took 1:13:37 (wall) and 415 CPU-minutes in all (user and system time of
 `bash .ci/run` and everything it started, from `/usr/bin/time -v`) on this machine's 8 cores,
 against the aim of 30 minutes and 180 CPU-minutes. Each run is one ngspice thread. Times a run,
 from the start and end of its folder's files (wall time with every core busy):
 
 | Bench | Runs | Mean a run | Longest |
 |---|---|---|---|
-| convert | 9 | 18.8 min | 22.2 min |
-| agreement (its own convert run and the model) | 4 | 20.9 min | 21.9 min |
-| model (block runs and the model) | 4 | 5.6 min | 5.9 min |
-| power (analog deck, the flow, OpenSTA) | 1 | 15.7 min | |
-| flow | 1 | 8.5 min | |
-| noise | 1 | 9.9 min | |
-| cdac | 6 | 3.1 min | 4.0 min |
-| fine_trim | 124 | 36 s | 108 s |
-| coarse_cmp | 121 | 6 s | 12 s |
-| set_lockout | 4 | 12 s | 18 s |
-| logic | 1 | under 1 s | |
+| convert | 9 | 19.0 min | 22.2 min |
+| agreement (its own convert run and the model) | 4 | 19.8 min | 21.2 min |
+| model (block runs and the model) | 4 | 6.0 min | 6.2 min |
+| power (analog deck, the flow, OpenSTA) | 1 | 15.9 min | |
+| flow | 1 | 9.7 min | |
+| noise | 1 | 9.2 min | |
+| cdac | 6 | 3.1 min | 3.6 min |
+| fine_trim | 124 | 33 s | 80 s |
+| coarse_cmp | 121 | 4 s | 11 s |
+| set_lockout | 4 | 17 s | 17 s |
+| logic | 1 | 4 s | |
 
-The planted faults took 6 minutes after the rows. The thirteen converter-length runs (nine of
-convert, four inside agreement) are most of it. A run is about 23,000 time points over 922
-transistors, and the solver settings that would halve it changed a code at tt (`doc/failures.md`,
-"CI over its CPU aim"), so a 2-core machine would need about three hours; the CPU aim stands on
-`signoff/pending`.
+The planted faults took 10 minutes after the rows. The thirteen converter-length runs (nine of
+convert, four inside agreement) are most of it. A run is about 24,000-28,000 time points over 922
+transistors; their steps are set by breakpoints and bridge events rather than by the solver's
+tolerances, and device evaluation is three quarters of a run (`doc/failures.md`, "CI over its CPU
+aim", three attempts), so a 2-core machine would need about three and a half hours; the CPU aim
+stands on `signoff/pending` as out of reach.
 
 ## Building and checking
 

@@ -120,8 +120,8 @@ controller alike.
 
 Unless a line says otherwise, every figure below comes from one run of `bash .ci/run`
 (`make check`, which runs `signoff run` on every configuration in `signoff/`) on commit
-3ceb9b5, in a fresh clone with an empty HOME (that run ended SIGNOFF FAIL only on a stale line
-of `signoff/pending`, removed in the next commit; README, "Results"). The view says what was simulated: "transistors"
+6ddb0ad, in a fresh clone with an empty HOME; it exited 0 with `signoff/fcmp.toml` SIGNOFF PASS
+and `signoff/orpsa.toml` SIGNOFF OPEN (README, "Results"). The view says what was simulated: "transistors"
 is the converter or block at transistor level, with fcmp (fine comparator, switch tree and trim
 string) as its extracted layout (capacitance only) and the other blocks as their xschem schematics
 with estimated wire loads; "extracted" is fcmp alone from its layout; "model" is the real-number
@@ -137,14 +137,14 @@ resistors and MIM high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 C, low)
 | Coarse comparator offset, untrimmed, 30 samples | at most 25 mV | 7.4 mV | tt | schematic | coarse_cmp | met |
 | Trim range, each end | at least ±40 mV | 43.2 mV | ff_hot | extracted | fine_trim | met |
 | Input-referred noise, estimated from .noise | at most 2.0 mV rms | 0.61 mV | ss_hot (the only corner judged) | transistors | noise | met |
-| SNDR, near-Nyquist sine, -0.5 dBFS, 1024 samples | at least 44 dB (stretch 47) | 48.42 dB | ss_hot | model | model | met, stretch met |
-| Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_hot, ff_hot | model and transistors | agreement | met |
-| Power at 20 MS/s | at most 1.5 mW | 1.33 mW | tt | transistors and routed | power | met |
+| SNDR, near-Nyquist sine, -0.5 dBFS, 1024 samples | at least 44 dB (stretch 47) | 48.46 dB | ss_hot | model | model | met, stretch met |
+| Model against transistor codes, ten DC inputs, noise off | at most 1 LSB | 1 LSB | ss_cold, ss_hot, ff_hot | model and transistors | agreement | met |
+| Power at 20 MS/s | at most 1.5 mW | 1.377 mW | tt | transistors and routed | power | met |
 | Conversion at 25 MS/s (stretch) | at most 1 LSB | 1 LSB | ss_cold, ss_hot | transistors | convert at 300 MHz | met |
 | Controller bench around the model | 0 failures | 0 of 1395 checks | | model and RTL | logic | met |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | RTL | logic | met |
-| Controller, worst setup slack, slow and fast, 5 % derate | at least 0 ns | -1.538 ns | ss_n40C_1v60, outputs | routed | flow | not met |
-| Controller, worst hold slack | at least 0 ns | +0.117 ns | ff_n40C_1v95 | routed | flow | met |
+| Controller, worst setup slack, slow and fast, 5 % derate, from CLK_ANALOG | at least 0 ns | +0.038 ns | ss_n40C_1v60 | routed | flow | met |
+| Controller, worst hold slack | at least 0 ns | +0.022 ns | ff_n40C_1v95 | routed | flow | met |
 | Controller, detailed routing violations | 0 | 0 | | routed | flow | met |
 | fcmp area (reported) | none | 70,817 um² | | layout | sign-off's area | reported |
 
@@ -163,7 +163,7 @@ read at each corner, with the ideal code first (the ones that differ are marked)
 | ss_hot | 3 | 29 | 58 | 95 | 127 | 144 | 171 | **199** | **230** | **251** |
 | ff_hot | **2** | **28** | **57** | **94** | 127 | 144 | 171 | 200 | **232** | **253** |
 | model, noise off, tt | 3 | 29 | 58 | 95 | 127 | 144 | 171 | 200 | 231 | 252 |
-| model, noise off, ss_hot | **4** | 29 | 58 | 95 | **126** | 144 | 171 | 200 | **230** | **251** |
+| model, noise off, ss_hot | 3 | 29 | 58 | 95 | **126** | 144 | 171 | **199** | **230** | **251** |
 
 The end codes move inward at the slow, cap-high corners and outward at ff_hot: about 95 fF of
 switch, comparator and wire capacitance on X and Y does not follow the MIM corner (+25 % and -21 %
@@ -171,7 +171,7 @@ on the unit cell), so the sampled span moves against the coarse step. The cdac b
 gain: +0.07 % at tt, -0.48 % at ss_cold, -0.38 % at ss_hot and +0.66 % at ff_hot (own row
 converter_gain, ±0.4 %, out of reach after three attempts; `doc/failures.md`). Every code is
 within the specification's 1 LSB at every corner. The model reads the transistors' codes within 1
-LSB at every corner (bench agreement), the same ten at tt and ss_cold.
+LSB at every corner (bench agreement), the same ten at tt.
 
 ### The model's SNDR against the transistors
 
@@ -185,7 +185,7 @@ same and the others one apart (`doc/sndr_transistors.md`).
 
 ### Error budget
 
-From `make budget` (outside CI): the model's sine at ss_hot, the corner with the lowest SNDR, run
+From `make budget` (outside CI, at commit 6ddb0ad): the model's sine at ss_hot, the corner with the lowest SNDR, run
 once with each error source alone. Error power is the noise and distortion power of the record in
 LSB², and "above quantization" what the source adds to the quantization-only record.
 
@@ -195,17 +195,15 @@ LSB², and "above quantization" what the source adds to the quantization-only re
 | Sampling and transfer kT/C | 49.53 dB | 0.0808 LSB² | 0.0002 LSB² |
 | Comparator noise | 49.15 dB | 0.0880 LSB² | 0.0075 LSB² |
 | Residual offset after trim | 49.39 dB | 0.0833 LSB² | 0.0027 LSB² |
-| Transfer error (S1 pedestal, S2 gain and offset) | 49.37 dB | 0.0837 LSB² | 0.0032 LSB² |
-| DAC weights | 48.84 dB | 0.0946 LSB² | 0.0140 LSB² |
+| Transfer error (S1 pedestal, S2 gain and offset) | 49.37 dB | 0.0837 LSB² | 0.0031 LSB² |
+| DAC weights | 48.94 dB | 0.0925 LSB² | 0.0120 LSB² |
 | Track settling and charge sharing | 49.51 dB | 0.0810 LSB² | 0.0005 LSB² |
-| All together | 48.42 dB | 0.1042 LSB² | 0.0236 LSB² |
+| All together | 48.46 dB | 0.1033 LSB² | 0.0228 LSB² |
 
-The DAC weights take the largest share: the fine steps measured in the arrays run, with both
-comparators idle, come out about 1 % large against the coarse ones, and the coarse MSB's measured
-weight leaves the step of -0.65 LSB in the DNL at code 127. The cdac bench, which fires both
-comparators as in a conversion, reads the fine steps about 1 % smaller, so this share is likely
-pessimistic. Noise is an estimate: ngspice's devices are silent in a transient, and the model's
-comparator noise comes from the noise bench's .noise analysis.
+The DAC weights take the largest share: the arrays run fires the fine comparator through each
+fine phase and lets it set the fine bits, as in a conversion, and the coarse MSB's measured weight
+leaves the step at code 127/128 in the DNL. Noise is an estimate: ngspice's devices are silent in
+a transient, and the model's comparator noise comes from the noise bench's .noise analysis.
 
 ### Power
 
@@ -216,16 +214,17 @@ converting a near-Nyquist sine (`flow/power.sh`).
 
 | Supply and block | Power |
 |---|---|
-| VDDA: comparators, switch boosters, DAC drivers, trim tree | 324 uW |
-| VREF: the capacitor arrays | 58 uW |
-| VTRIM: the trim string | 36 uW |
-| VDDD: controller clock tree | 313 uW |
-| VDDD: controller registers | 414 uW |
-| VDDD: controller logic | 188 uW |
-| Total | 1.33 mW (limit 1.5 mW) |
+| VDDA: comparators, switch boosters, DAC drivers, trim tree | 323.4 uW |
+| VREF: the capacitor arrays | 57.5 uW |
+| VTRIM: the trim string | 36.0 uW |
+| VDDD: controller clock tree, CLK_ANALOG's gate included | 386.5 uW |
+| VDDD: controller registers | 355.6 uW |
+| VDDD: controller logic | 218.4 uW |
+| Total | 1.377 mW (limit 1.5 mW) |
 
-The controller takes 0.91 mW against the architecture's 0.45 mW budget: its 32 registers on the
-ungated clock take about 11 uW each.
+The controller takes 0.96 mW against the architecture's 0.45 mW budget (R8, open): the registers
+on ungated nets take about 11 uW each, the tree builder pads the ungated branch with delay buffers
+to meet the gated groups, and CLK_ANALOG's gate drives the core's clock every cycle.
 
 ### Area
 
@@ -235,7 +234,7 @@ ungated clock take about 11 uW each.
 | coarse and fine arrays, 1,116 MIM units of 1.5 x 1.5 um | about 6,500 um² | estimated: units on a 2.4 um pitch |
 | boot capacitors, 2 x 15 x 15 and 2 x 12 x 12 um | about 800 um² | estimated, with spacing |
 | switches, cmp_c, bit latches and drivers | about 2,000 um² | estimated from their device areas with wiring |
-| controller | 9,146 um² die (5,216 um² of cells) | routed: bench `flow`, the final report of the stock flow |
+| controller | 5,381 um² of cells (57 % utilization) | routed: bench `flow`, the final report of the stock flow |
 | total | about 89,000 um² (0.09 mm²) | the sum; fcmp dominates because its string is a row of 66 units over a narrow comparator |
 
 ## Curves
@@ -247,7 +246,7 @@ corner (47.4, 53.4 and 43.0 mV).
 
 ![trim curve](trim_curve.png)
 
-The model's output spectrum at ss_hot (`make datasheet-records`, outside CI): 1024 conversions of
+The model's output spectrum at ss_hot (`make datasheet-records`, outside CI, at commit 6ddb0ad): 1024 conversions of
 a -0.5 dBFS sine at 9.941 MHz (bin 509), noise on, block parameters from that corner's runs.
 
 ![spectrum](spectrum.png)
@@ -266,10 +265,8 @@ axis below, the aux nets coming down in metal5 over a VSSA plate.
 ## Not met, and not built
 
 The sign-off ends SIGNOFF OPEN: every row not met stands on `signoff/pending` with its figure and
-reason. In short: the controller's outputs settle 2.5 to 3.0 ns after their
-clock edge at ss_n40C_1v60 against the 1.5 ns that the frame and the transistor benches assume, so
-flow_setup_slack reads -1.538 ns (the clock tree places the registers 1.2 to 1.4 ns after the pin;
-closing it needs the analog blocks clocked from the controller's tree, or the outputs launched
-earlier); the converter's gain spread over corners misses the own ±0.4 % row (1.1 % of spread);
-the crossings' step ratio misses the own 0.5 % row at ss_cold with 1.98 V (0.60 %); CI takes
-more than its 180 CPU-minute aim.
+reason. In short: the controller takes 0.96 mW against the architecture's 0.45 mW budget (R8;
+the total meets its limit); the converter's gain spread over corners misses the own ±0.4 % row
+(1.1 % of spread); the crossings' step ratio misses the own 0.5 % row at ss_cold with 1.98 V
+(0.60 %); and CI takes more than its 180 CPU-minute aim. Each stands after three recorded
+attempts (`doc/failures.md`).
