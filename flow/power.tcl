@@ -125,13 +125,14 @@ foreach inst [get_cells *] {
     incr annotated
 }
 # Clock gates: their enables, and the gated clocks' own pulses
-foreach gate {gate_search gate_coarse gate_fine gate_dout gate_trim_out gate_analog} {
+set gates {gate_search gate_coarse gate_fine gate_dout gate_trim_out gate_analog}
+foreach gate $gates {
     set_power_activity -pins [get_pins $gate.cell/GATE] {*}[activity $bits $scope/$gate/enable]
     set_power_activity -pins [get_pins $gate.cell/GCLK] {*}[activity $bits $scope/$gate/gated_clk]
     incr annotated 2
 }
 puts "pins annotated from the VCD: $annotated; registers left to OpenSTA: [llength $unnamed] $unnamed"
-foreach gate {gate_search gate_coarse gate_fine gate_dout gate_trim_out gate_analog} {
+foreach gate $gates {
     lassign [get_property [get_pins $gate.cell/GCLK] activity] density duty origin
     puts [format "%s: %.3f clock pulses a period (%s)" $gate [expr {$density * $period / 2}] $origin]
 }
