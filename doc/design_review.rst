@@ -160,3 +160,9 @@ bring the covering run and stands as a row of ``signoff/pending``.
      - Two benches, model and agreement, so a fault aimed at the SNDR reruns the short one.
      - CI's per-bench times in the README; the model bench took 3.2 to 4.4 CPU-minutes a corner
        and the agreement bench 19 at tt (``signoff sim``, outside the CI run).
+   * - F6
+     - CAL_DONE leads TRIM_OUT's searched code by a cycle; a code searched at -20 C can fail
+       3.1 mV at 85 C (ss).
+     - Misleads integration
+     - Pin tables and datasheet give the edge and ask for recalibration by TRIM_FORCE.
+     - No run.

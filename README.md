@@ -62,9 +62,9 @@ input never reaches Y during calibration.
 | CLK | in | 240 MHz, 100 ps edges |
 | RST_N | in | low resets; the rising edge starts calibration, then conversion |
 | DOUT[7:0], DVALID | out | code and its one-cycle strobe, one frame after the sample |
-| CAL_DONE | out | high once the trim code is set |
-| TRIM_OUT[4:0] | out | trim code in use |
-| TRIM_IN[4:0], TRIM_FORCE | in | forced trim code, used in place of the search while TRIM_FORCE is high |
+| CAL_DONE | out | rises at edge 0 of the first conversion frame; TRIM_OUT carries the searched (or forced) code from the next CLK edge |
+| TRIM_OUT[4:0] | out | trim code in use, a copy of TRIM |
+| TRIM_IN[4:0], TRIM_FORCE | in | forced trim code, used in place of the search while TRIM_FORCE is high; TRIM_FORCE falling starts a calibration |
 
 ## Results
 
@@ -87,7 +87,7 @@ datasheet is `doc/datasheet.md`.
 | Code error, two mismatch samples (trim codes found: 18, 15) | at most 1 LSB | 1 LSB | ff_hot | extracted fcmp | met (own row) |
 | Code error, controller outputs 0.1 ns after their edges | at most 1 LSB | 0 LSB | tt | extracted fcmp | met (own row) |
 | Conversion at 25 MS/s, slow corners (stretch) | at most 1 LSB | 1 LSB | ss_cold, ss_hot | extracted fcmp | met |
-| Fine offset after trim, 30 samples | at most 3.1 mV | 2.16 mV | ss_cold sample 1 | extracted | met |
+| Fine offset after trim, 30 samples, code searched at the corner's temperature (recalibrate when the die temperature moves: datasheet, item 6) | at most 3.1 mV | 2.16 mV | ss_cold sample 1 | extracted | met |
 | Fine offset after trim, 10 mV below the common mode, 30 samples | at most 3.1 mV | 2.27 mV | ss_cold sample 18 | extracted | met (own row) |
 | Fine offset before trim, 30 samples (reported) | none | 18.6 mV | | extracted | reported |
 | Trim range, each end | at least 40 mV | 43.2 mV | ff_hot | extracted | met |

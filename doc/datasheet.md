@@ -36,9 +36,18 @@ residual after trim.
    frame and five search frames with CAL high: fcmp's inputs are shorted, the AUXN side of its
    auxiliary pair sits half a string pitch off the mid-tap, and trim bit 4 down to bit 0 is tried
    from edge 1 of each frame (so the tree settles for 6.5 cycles) and kept or cleared on the
-   majority of five firings at 7.5 to 11.5, exactly as in a conversion. CAL_DONE then rises and
-   conversion starts; TRIM_OUT shows the code in use. With TRIM_FORCE high the code on TRIM_IN is
-   used and no search runs.
+   majority of five firings at 7.5 to 11.5, exactly as in a conversion. CAL_DONE then rises at
+   edge 0 and conversion starts. TRIM and TRIM_OUT take the searched code one cycle later, at
+   edge 1. With TRIM_FORCE high the code on TRIM_IN is used and no search runs.
+
+   The offset after trim holds for the code searched at the die temperature of use; the benches
+   search and measure at one temperature. A code searched at -20 C and held while the die heats
+   to 85 C can fail the 3.1 mV limit at the slow corner (one mismatch sample of five, extracted
+   fcmp, ss at 1.62 V, in a run outside the benches). The chip therefore recalibrates after the
+   die temperature moves: a TRIM_FORCE pulse that a CLK rising edge samples starts the tracking
+   frame and the five search frames, and no conversion runs during them. If the synchronised
+   pulse spans a frame's last cycle, one conversion on TRIM_IN's code comes first, so TRIM_IN
+   should then hold TRIM_OUT's code.
 
 ## Block diagram
 
@@ -85,9 +94,9 @@ from a supply ramp, so power-up is exercised at every corner.
 | CLK | in | 240 MHz, 100 ps edges |
 | RST_N | in | low resets; the rising edge starts calibration, then conversion |
 | DOUT[7:0], DVALID | out | code and its one-cycle strobe, one frame after the sample |
-| CAL_DONE | out | high once the trim code is set |
-| TRIM_OUT[4:0] | out | trim code in use |
-| TRIM_IN[4:0], TRIM_FORCE | in | forced trim code, used in place of the search while TRIM_FORCE is high |
+| CAL_DONE | out | rises at edge 0 of the first conversion frame; TRIM_OUT carries the searched (or forced) code from the next CLK edge |
+| TRIM_OUT[4:0] | out | trim code in use, a copy of TRIM |
+| TRIM_IN[4:0], TRIM_FORCE | in | forced trim code, used in place of the search while TRIM_FORCE is high; TRIM_FORCE falling starts a calibration |
 
 ## Frame and calibration timing
 
@@ -108,7 +117,7 @@ cycle k of the frame.
 |---|---|
 | frame 0 | tracking frame; CAL rises at edge 7 |
 | frames 1 to 5 | CAL high, SAMPLE and XFER low; trim bit 4 to 0 tried from edge 1 (TRIM takes the previous frame's fifth decision there); fcmp fires at 7.5 to 11.5; majority of five keeps or clears the bit; in frame 5 X tracks from edge 8 |
-| after frame 5 | CAL_DONE high, CAL low, conversion frames |
+| after frame 5 | conversion frames, CAL low; CAL_DONE rises at edge 0 of the first, and TRIM and TRIM_OUT take the searched code at its edge 1 |
 
 The analog core is clocked by CLK_ANALOG, CLK through the controller's clock tree at its registers'
 level, and the edges above are CLK_ANALOG's. The controller's outputs are bounded to 1.5 ns after
@@ -132,7 +141,7 @@ resistors and MIM high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 C, low)
 | Row | Limit | Worst | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
 | Code error, ten DC inputs at code centres after calibration | at most 1 LSB | 0 LSB at tt; 1 LSB at ss_cold, ss_hot, ff_hot | ss_cold, ss_hot, ff_hot | transistors | convert | met |
-| Fine comparator offset after trim, 30 samples | at most 3.1 mV | 2.16 mV | ss_cold sample 1 | extracted | fine_trim | met |
+| Fine comparator offset after trim, 30 samples, code searched at the corner's temperature (item 6: recalibrate when the die temperature moves) | at most 3.1 mV | 2.16 mV | ss_cold sample 1 | extracted | fine_trim | met |
 | Fine comparator offset before trim, 30 samples (reported) | none | 18.6 mV | ss_hot | extracted | fine_trim | reported |
 | Coarse comparator offset, untrimmed, 30 samples | at most 25 mV | 7.4 mV | tt | schematic | coarse_cmp | met |
 | Trim range, each end | at least ±40 mV | 43.2 mV | ff_hot | extracted | fine_trim | met |
