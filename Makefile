@@ -25,7 +25,7 @@ test-scripts: rtl
 test: test-scripts test-rtl
 
 # The converter at typical: its codes and the results table
-run: netlist rtl
+run: netlist rtl layout
 	signoff sim signoff/orpsa.toml convert --corner tt | tee $(BUILD)/run.log
 	@grep -h "^conversion\|^code_error" $(BUILD)/signoff/orpsa.sim.convert/spec/convert/tt/post.log
 	@cat $(BUILD)/signoff/orpsa.sim.convert/spec/table.md
